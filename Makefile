@@ -1,0 +1,59 @@
+# ============================================================================
+# Makefile   BIAFAD build, benches and tests
+# ============================================================================
+
+SHELL   := /bin/bash
+BUILD   := build
+CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLIST := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+.PHONY: all netlists encoder test signoff ramp clean
+
+all: netlists encoder
+
+netlists: $(NETLIST)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch scripts/netlist.tcl
+	tclsh scripts/netlist.tcl $< $(BUILD)/xschem
+
+clean:
+	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Encoder
+# ----------------------------------------------------------------------------
+
+ENCODER_RTL     := rtl/biafad_enc_top.v rtl/biafad_enc.sv
+ENCODER_LIBRARY := $(BUILD)/enc/biafad_enc_top.so
+
+.PHONY: encoder-bench encoder-cosim encoder-test
+
+encoder: $(ENCODER_LIBRARY) $$ROOT
+
+# vlnggen writes its library and object folder into the working folder, and
+# ends with status 0 even when Verilator fails, so the library is checked.
+$(ENCODER_LIBRARY): $(ENCODER_RTL)
+	rm -rf $(BUILD)/enc
+	mkdir -p $(BUILD)/enc
+	cd $(BUILD)/enc && ngspice vlnggen $(addprefix $(CURDIR)/,$(ENCODER_RTL)) > vlnggen.log 2>&1
+	@test -f $@ || { tail -n 20 $(BUILD)/enc/vlnggen.log; exit 1; }
+
+# Decks name the library as $ROOT/build/enc/..., which signoff resolves. This
+# link lets the same decks run by hand from the project root.
+$$ROOT:
+	ln -sfn . '$$ROOT'
+
+encoder-bench:
+	tclsh benches/encoder.tcl
+
+encoder-cosim: encoder
+	ngspice -b benches/enc_cosim.sp
+
+encoder-test:
+	tclsh tests/encoder/test_parse.tcl
+
+test: encoder-test

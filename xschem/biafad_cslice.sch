@@ -1,0 +1,62 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {biafad_cslice.sch   coarse capacitor pair with replica gate load} -200 -400 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=TOPP}
+C {iopin.sym} -340 -300 0 0 {name=p2 lab=TOPN}
+C {iopin.sym} -280 -300 0 0 {name=p3 lab=TAPP}
+C {iopin.sym} -220 -300 0 0 {name=p4 lab=TAPN}
+C {ipin.sym} -160 -300 0 0 {name=p5 lab=GP}
+C {ipin.sym} -100 -300 0 0 {name=p6 lab=GN}
+C {iopin.sym} -40 -300 0 0 {name=p7 lab=VGP}
+C {iopin.sym} 20 -300 0 0 {name=p8 lab=VGN}
+C {ipin.sym} 80 -300 0 0 {name=p9 lab=VSR}
+C {iopin.sym} 140 -300 0 0 {name=p10 lab=AVSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -150 0 0 {name=CP W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} -300 -180 0 0 {name=l11 sig_type=std_logic lab=VGP}
+C {lab_pin.sym} -300 -120 0 0 {name=l12 sig_type=std_logic lab=TOPP}
+T {as the folder slice} -280 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -150 0 0 {name=CN W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} -100 -180 0 0 {name=l13 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} -100 -120 0 0 {name=l14 sig_type=std_logic lab=TOPN}
+C {capa.sym} -300 -20 0 0 {name=CBP m=1 value=12f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -300 -50 0 0 {name=l15 sig_type=std_logic lab=TOPP}
+C {lab_pin.sym} -300 10 0 0 {name=l16 sig_type=std_logic lab=AVSS}
+T {bottom-plate parasitic estimate} -280 -30 0 0 0.2 0.2 {}
+C {capa.sym} -100 -20 0 0 {name=CBN m=1 value=12f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -100 -50 0 0 {name=l17 sig_type=std_logic lab=TOPN}
+C {lab_pin.sym} -100 10 0 0 {name=l18 sig_type=std_logic lab=AVSS}
+T {bottom-plate parasitic estimate} -80 -30 0 0 0.2 0.2 {}
+C {capa.sym} 100 -150 0 0 {name=CWP m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 100 -180 0 0 {name=l19 sig_type=std_logic lab=VGP}
+C {lab_pin.sym} 100 -120 0 0 {name=l20 sig_type=std_logic lab=AVSS}
+T {gate wire estimate} 120 -160 0 0 0.2 0.2 {}
+C {capa.sym} 250 -150 0 0 {name=CWN m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 250 -180 0 0 {name=l21 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} 250 -120 0 0 {name=l22 sig_type=std_logic lab=AVSS}
+T {gate wire estimate} 270 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 120 0 0 {name=MSP L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 90 0 0 {name=l23 sig_type=std_logic lab=TAPP}
+C {lab_pin.sym} -280 150 0 0 {name=l24 sig_type=std_logic lab=VGP}
+C {lab_pin.sym} -320 120 0 0 {name=l25 sig_type=std_logic lab=GP}
+C {lab_pin.sym} -280 120 0 0 {name=l26 sig_type=std_logic lab=AVSS}
+T {as the folder slice} -260 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 120 0 0 {name=MSN L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 90 0 0 {name=l27 sig_type=std_logic lab=TAPN}
+C {lab_pin.sym} -80 150 0 0 {name=l28 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} -120 120 0 0 {name=l29 sig_type=std_logic lab=GN}
+C {lab_pin.sym} -80 120 0 0 {name=l30 sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 120 0 0 {name=MRP L=0.25 W=90 nf=1 mult=1 ad=26.1 as=26.1 pd=180.6 ps=180.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 90 0 0 {name=l31 sig_type=std_logic lab=VSR}
+C {lab_pin.sym} 120 150 0 0 {name=l32 sig_type=std_logic lab=VSR}
+C {lab_pin.sym} 80 120 0 0 {name=l33 sig_type=std_logic lab=VGP}
+C {lab_pin.sym} 120 120 0 0 {name=l34 sig_type=std_logic lab=AVSS}
+T {replica gate load, less the comparator} 140 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 120 0 0 {name=MRN L=0.25 W=90 nf=1 mult=1 ad=26.1 as=26.1 pd=180.6 ps=180.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 90 0 0 {name=l35 sig_type=std_logic lab=VSR}
+C {lab_pin.sym} 320 150 0 0 {name=l36 sig_type=std_logic lab=VSR}
+C {lab_pin.sym} 280 120 0 0 {name=l37 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} 320 120 0 0 {name=l38 sig_type=std_logic lab=AVSS}
