@@ -6,22 +6,44 @@ SHELL   := /bin/bash
 BUILD   := build
 CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# ----------------------------------------------------------------------------
-# Build
-# ----------------------------------------------------------------------------
-
-.PHONY: all netlists encoder test signoff ramp clean
+.PHONY: all netlists encoder test signoff ramp ci clean
 
 all: netlists encoder
+
+# ----------------------------------------------------------------------------
+# Leaf cells
+# ----------------------------------------------------------------------------
 
 netlists: $(NETLIST)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $< $(BUILD)/xschem
 
+# ----------------------------------------------------------------------------
+# Tests, sign-off and the typical ramp
+# ----------------------------------------------------------------------------
+
+test:
+	tclsh tests/run.tcl
+
+# signoff exits 0 for PASS and OPEN; every open item is in signoff/pending
+signoff: all
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+ramp: all
+	signoff sim signoff/biafad.toml ramp --corner tt
+
+ci: all test signoff
+
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(BUILD) '$$ROOT'
 
 # ----------------------------------------------------------------------------
 # Encoder
@@ -56,4 +78,3 @@ encoder-cosim: encoder
 encoder-test:
 	tclsh tests/encoder/test_parse.tcl
 
-test: encoder-test

@@ -8,8 +8,8 @@ sa_offset: StrongARM input-referred offset from a slow ramp
 
 .param vdd   = 1.8
 .param vcm   = {vdd-0.55}
-.param vspan = 5m
-.param tramp = 1000n
+.param vspan = 4m
+.param tramp = 800n
 .option method=gear
 
 * ----------------------------------------------------------------------------
@@ -40,13 +40,13 @@ cq   q  avss 5f
 cqb  qb avss 5f
 cdn  done avss 10f
 
-.tran 10p {12n+2*tramp}
+.tran 20p {12n+2*tramp}
 .save v(diff) v(q)
 
 * ----------------------------------------------------------------------------
 * Measures
 * ----------------------------------------------------------------------------
-* The strobe-to-Q delay shifts both trip points the same way, and the mean cancels it.
+* The strobe-to-Q delay moves the two trip points apart by equal amounts, and the mean cancels it.
 .meas tran trip_up   find v(diff) when v(q)='vdd/2' rise=1 from=15n
 .meas tran trip_down find v(diff) when v(q)='vdd/2' fall=1 from={12n+tramp}
 .meas tran offset_mv     param='(trip_up+trip_down)/2/1m'

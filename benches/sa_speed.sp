@@ -53,6 +53,11 @@ cdn  done avss 10f
 .meas tran resolve_pos_ns param='(q_pos-strobe_pos)/1n'
 .meas tran resolve_neg_ns param='(q_neg-strobe_neg)/1n'
 
+* common-mode kickback at the pins, from the settled input to the lowest point
+.meas tran cm_before find par('(v(inp)+v(inn))/2') at=19.9n
+.meas tran cm_lowest min  par('(v(inp)+v(inn))/2') from=20n to=24n
+.meas tran kick_cm_mv param='(cm_before-cm_lowest)/1m'
+
 .control
 set num_threads=1
 .endc

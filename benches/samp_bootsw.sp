@@ -53,30 +53,42 @@ Cdn    topdn  avss   0.4p
 .tran 5p 26n
 
 * ----------------------------------------------------------------------------
-* Figures, from the third track phase
+* On-resistance and input time constant, third track phase
 * ----------------------------------------------------------------------------
-.meas tran i1 find i(Vout1) at=24.9n
-.meas tran i2 find i(Vout2) at=24.9n
-.meas tran i3 find i(Vout3) at=24.9n
-.meas tran i4 find i(Vout4) at=24.9n
-.meas tran i5 find i(Vout5) at=24.9n
-.meas tran ron_0p85_ohm param='5m/abs(i1)'
-.meas tran ron_0p9_ohm  param='5m/abs(i2)'
-.meas tran ron_1p2_ohm  param='5m/abs(i3)'
-.meas tran ron_1p5_ohm  param='5m/abs(i4)'
-.meas tran ron_1p55_ohm param='5m/abs(i5)'
-.meas tran ron_max_ohm  param='max(max(max(ron_0p85_ohm, ron_0p9_ohm), max(ron_1p2_ohm, ron_1p5_ohm)), ron_1p55_ohm)'
+.meas tran i1                 find i(Vout1) at=24.9n
+.meas tran i2                 find i(Vout2) at=24.9n
+.meas tran i3                 find i(Vout3) at=24.9n
+.meas tran i4                 find i(Vout4) at=24.9n
+.meas tran i5                 find i(Vout5) at=24.9n
+.meas tran ron_0p85_ohm       param='5m/abs(i1)'
+.meas tran ron_0p9_ohm        param='5m/abs(i2)'
+.meas tran ron_1p2_ohm        param='5m/abs(i3)'
+.meas tran ron_1p5_ohm        param='5m/abs(i4)'
+.meas tran ron_1p55_ohm       param='5m/abs(i5)'
+.meas tran ron_max_ohm        param='max(max(max(ron_0p85_ohm, ron_0p9_ohm), max(ron_1p2_ohm, ron_1p5_ohm)), ron_1p55_ohm)'
 
-.meas tran up10 when v(topup)=0.96 rise=1 from=21.9n
-.meas tran up90 when v(topup)=1.44 rise=1 from=21.9n
-.meas tran dn10 when v(topdn)=1.44 fall=1 from=21.9n
-.meas tran dn90 when v(topdn)=0.96 fall=1 from=21.9n
-.meas tran tau_up_ns param='(up90-up10)/2.1972e-9'
-.meas tran tau_dn_ns param='(dn90-dn10)/2.1972e-9'
-.meas tran tau_in_ns param='max(tau_up_ns, tau_dn_ns)'
+* The steps start 0.5 ns into tracking, once the gate is up.
+.meas tran up10               when v(topup)=0.96 rise=1 from=21.9n
+.meas tran up90               when v(topup)=1.44 rise=1 from=21.9n
+.meas tran dn10               when v(topdn)=1.44 fall=1 from=21.9n
+.meas tran dn90               when v(topdn)=0.96 fall=1 from=21.9n
+.meas tran tau_up_ns          param='(up90-up10)/2.1972e-9'
+.meas tran tau_dn_ns          param='(dn90-dn10)/2.1972e-9'
+.meas tran tau_in_ns          param='max(tau_up_ns, tau_dn_ns)'
+
+* ----------------------------------------------------------------------------
+* Turn-off, track input capacitance and supply power of one switch
+* ----------------------------------------------------------------------------
+* The switch is taken as open once its gate is within 0.4 V of the input.
+.meas tran ttrk               when v(trk)='vdd/2' fall=1 from=25n
+.meas tran tgate              when par('v(x5.gate)-v(in5)')=0.4 fall=1 from=25n
+.meas tran turnoff_ps         param='(tgate-ttrk)*1e12'
+.meas tran qtrk               integ i(Vtrk) from=21.3n to=22.3n
+.meas tran trk_cap_ff         param='1e15*abs(qtrk)/vdd/7'
+.meas tran iavdd              avg i(Vavdd) from=15.5n to=25.5n
+.meas tran switch_power_uw    param='1e6*abs(iavdd)*vdd/7'
 
 .control
 set num_threads=1
-run
 .endc
 .end

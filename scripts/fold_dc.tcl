@@ -8,40 +8,43 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval fold_dc {}
 
-# crossings of the eight fine signals inside the range, matched to x = j + 1 + 8i
+# crossings of the eight fine signals, each matched to the nearest crossing
+# of the right direction within 2 LSB of x = j + 1 + 8i; the errors are taken
+# against the least-squares line through the matched crossings, so that the
+# ladder's span does not count
 proc fold_dc::analyse {columns} {
     set xs [lindex $columns 0]
-    set errors {}
+    set ideal {}
+    set placed {}
     set slopes {}
-    set found 0
+    set signals {}
+    set missing 0
     for {set j 0} {$j < 8} {incr j} {
         set ys [lindex $columns [expr {$j + 1}]]
-        set inside {}
-        foreach hit [measure::crossings $xs $ys] {
-            lassign $hit at direction
-            if {$at > 0.5 && $at < 63.5} { lappend inside $hit }
-        }
-        set expected {}
-        for {set x [expr {$j + 1}]} {$x < 64} {incr x 8} { lappend expected $x }
-        if {[llength $inside] != [llength $expected]} {
-            lappend errors 99.0
-        }
-        foreach hit $inside ideal $expected {
-            if {$hit eq "" || $ideal eq ""} continue
-            lassign $hit at direction
-            set want [expr {(($ideal - $j - 1) / 8) % 2 == 0 ? 1 : -1}]
-            if {$direction != $want} {
-                lappend errors 99.0
+        set hits [measure::crossings $xs $ys]
+        for {set x [expr {$j + 1}]} {$x < 64} {incr x 8} {
+            set want [expr {(($x - $j - 1) / 8) % 2 == 0 ? 1 : -1}]
+            set best ""
+            foreach hit $hits {
+                lassign $hit at direction
+                if {$direction != $want || abs($at - $x) > 2.0} continue
+                if {$best eq "" || abs($at - $x) < abs($best - $x)} { set best $at }
+            }
+            if {$best eq ""} {
+                incr missing
                 continue
             }
-            lappend errors [expr {$at - $ideal}]
-            set left [measure::at $xs $ys [expr {$at - 0.25}]]
-            set right [measure::at $xs $ys [expr {$at + 0.25}]]
+            lappend ideal $x
+            lappend placed $best
+            set left [measure::at $xs $ys [expr {$best - 0.25}]]
+            set right [measure::at $xs $ys [expr {$best + 0.25}]]
             lappend slopes [expr {abs($right - $left) / 0.5}]
-            incr found
+            lappend signals [list $j [expr {($right - $left) / 0.5}]]
         }
     }
-    return [list $found $errors $slopes]
+    set errors [measure::line_residuals $ideal $placed]
+    if {$missing} { lappend errors 99.0 }
+    return [list [llength $placed] $errors $slopes $ideal $placed $signals]
 }
 
 proc fold_dc::main {path} {

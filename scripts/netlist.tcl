@@ -18,14 +18,20 @@ set raw [file join $outdir $cell.xschem.spice]
 exec xschem -n -s -q -x --rcfile $rc --tcl {set undo_type memory} \
     -o $outdir -N [file tail $raw] $schematic 2>@1
 
-# the top level is written commented out, as **.subckt
+# the top level is written commented out, as **.subckt with *+ lines
 set in [open $raw]
 set text [read $in]
 close $in
 set lines {}
+set header 0
 foreach line [split $text \n] {
     if {[regexp {^\*\*\.(subckt|ends)(.*)$} $line -> word rest]} {
         set line ".$word$rest"
+        set header [expr {$word eq "subckt"}]
+    } elseif {$header && [string match {\*+*} $line]} {
+        set line [string range $line 1 end]
+    } else {
+        set header 0
     }
     if {$line eq ".end"} continue
     lappend lines $line

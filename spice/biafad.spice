@@ -21,22 +21,18 @@ xclk CLK EN DF0 DF1 DF2 DF3 DF4 DF5 DF6 DF7 DC0 DC1 DC2 DC3 DC4 DC5 DC6 DC7 DC8 
 + HLDB ENA ENAB AVDD AVSS biafad_clkgen
 
 * sampler
-xsamp VINP VINN TOPP TOPN T00 T01 T02 T03 T04 T05 T06 T07 T08 T09 T10 T11 T12 T13 T14 T15 T16 T17
-+ T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 G00 G01
-+ G02 G03 G04 G05 G06 G07 G08 G09 G10 G11 G12 G13 G14 G15 G16 G17 G18 G19 G20 G21 G22 G23 G24 G25
-+ G26 G27 G28 G29 G30 G31 G32 G33 G34 G35 G36 G37 G38 G39 PS TRK HLD HLDB AVDD AVSS biafad_sampler
+xsamp VINP VINN TOPP TOPN VREFN VCM G0 G1 G2 G3 G4 G5 G6 G7 G8 G9 PS TRK HLD HLDB AVDD AVSS
++ biafad_sampler
 
 * folders, interpolator, comparators
 xcore TOPP TOPN T00 T01 T02 T03 T04 T05 T06 T07 T08 T09 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20
-+ T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 G00 G01 G02 G03 G04
-+ G05 G06 G07 G08 G09 G10 G11 G12 G13 G14 G15 G16 G17 G18 G19 G20 G21 G22 G23 G24 G25 G26 G27 G28
-+ G29 G30 G31 G32 G33 G34 G35 G36 G37 G38 G39 VBN VCASC TRKB ENA STRB F0 F1 F2 F3 F4 F5 F6 F7 DF0
-+ DF1 DF2 DF3 DF4 DF5 DF6 DF7 AVDD AVSS biafad_core
++ T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 G0 G1 G2 G3 G4 G5 G6
++ G7 G8 G9 VBN VCASC TRKB ENA STRB F0 F1 F2 F3 F4 F5 F6 F7 DF0 DF1 DF2 DF3 DF4 DF5 DF6 DF7 AVDD AVSS
++ biafad_core
 xcoarse TOPP TOPN T00 T01 T02 T03 T04 T05 T06 T07 T08 T09 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19
-+ T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 G00 G01 G02 G03
-+ G04 G05 G06 G07 G08 G09 G10 G11 G12 G13 G14 G15 G16 G17 G18 G19 G20 G21 G22 G23 G24 G25 G26 G27
-+ G28 G29 G30 G31 G32 G33 G34 G35 G36 G37 G38 G39 VSR STRB C0 C1 C2 C3 C4 C5 C6 C7 C8 DC0 DC1 DC2
-+ DC3 DC4 DC5 DC6 DC7 DC8 AVDD AVSS biafad_coarse
++ T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 G0 G1 G2 G3 G4 G5
++ G6 G7 G8 G9 VSR STRB C0 C1 C2 C3 C4 C5 C6 C7 C8 DC0 DC1 DC2 DC3 DC4 DC5 DC6 DC7 DC8 AVDD AVSS
++ biafad_coarse
 
 * encoder on DVDD
 xenc F0 F1 F2 F3 F4 F5 F6 F7 C0 C1 C2 C3 C4 C5 C6 C7 C8 CLK EN RST_N D0 D1 D2 D3 D4 D5 DVDD DVSS biafad_digital

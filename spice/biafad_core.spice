@@ -3,30 +3,29 @@
 * ============================================================================
 
 .subckt biafad_core TOPP TOPN T00 T01 T02 T03 T04 T05 T06 T07 T08 T09 T10 T11 T12 T13 T14 T15 T16
-+ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 G00
-+ G01 G02 G03 G04 G05 G06 G07 G08 G09 G10 G11 G12 G13 G14 G15 G16 G17 G18 G19 G20 G21 G22 G23 G24
-+ G25 G26 G27 G28 G29 G30 G31 G32 G33 G34 G35 G36 G37 G38 G39 VBN VCASC TRKB ENA STRB F0 F1 F2 F3 F4
-+ F5 F6 F7 DF0 DF1 DF2 DF3 DF4 DF5 DF6 DF7 AVDD AVSS
++ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 G0 G1
++ G2 G3 G4 G5 G6 G7 G8 G9 VBN VCASC TRKB ENA STRB F0 F1 F2 F3 F4 F5 F6 F7 DF0 DF1 DF2 DF3 DF4 DF5
++ DF6 DF7 AVDD AVSS
 
 * folder 0, crossings at x = 1 + 8i
-xf0 TOPP TOPN T00 T04 T08 T12 T16 T20 T24 T28 T32 T36 T39 T35 T31 T27 T23 T19 T15 T11 T07 T03 G00
-+ G04 G08 G12 G16 G20 G24 G28 G32 G36 G39 G35 G31 G27 G23 G19 G15 G11 G07 G03 A0 B0 VBN VCASC TRKB
-+ ENA AVDD AVSS biafad_folder
+xf0 TOPP TOPN T00 T04 T08 T12 T16 T20 T24 T28 T32 T36 T39 T35 T31 T27 T23 T19 T15 T11 T07 T03 G0 G1
++ G2 G3 G4 G5 G6 G7 G8 G9 G9 G8 G7 G6 G5 G4 G3 G2 G1 G0 A0 B0 VBN VCASC TRKB ENA AVDD AVSS
++ biafad_folder
 
 * folder 1, crossings at x = 3 + 8i
-xf1 TOPP TOPN T01 T05 T09 T13 T17 T21 T25 T29 T33 T37 T38 T34 T30 T26 T22 T18 T14 T10 T06 T02 G01
-+ G05 G09 G13 G17 G21 G25 G29 G33 G37 G38 G34 G30 G26 G22 G18 G14 G10 G06 G02 A1 B1 VBN VCASC TRKB
-+ ENA AVDD AVSS biafad_folder
+xf1 TOPP TOPN T01 T05 T09 T13 T17 T21 T25 T29 T33 T37 T38 T34 T30 T26 T22 T18 T14 T10 T06 T02 G0 G1
++ G2 G3 G4 G5 G6 G7 G8 G9 G9 G8 G7 G6 G5 G4 G3 G2 G1 G0 A1 B1 VBN VCASC TRKB ENA AVDD AVSS
++ biafad_folder
 
 * folder 2, crossings at x = 5 + 8i
-xf2 TOPP TOPN T02 T06 T10 T14 T18 T22 T26 T30 T34 T38 T37 T33 T29 T25 T21 T17 T13 T09 T05 T01 G02
-+ G06 G10 G14 G18 G22 G26 G30 G34 G38 G37 G33 G29 G25 G21 G17 G13 G09 G05 G01 A2 B2 VBN VCASC TRKB
-+ ENA AVDD AVSS biafad_folder
+xf2 TOPP TOPN T02 T06 T10 T14 T18 T22 T26 T30 T34 T38 T37 T33 T29 T25 T21 T17 T13 T09 T05 T01 G0 G1
++ G2 G3 G4 G5 G6 G7 G8 G9 G9 G8 G7 G6 G5 G4 G3 G2 G1 G0 A2 B2 VBN VCASC TRKB ENA AVDD AVSS
++ biafad_folder
 
 * folder 3, crossings at x = 7 + 8i
-xf3 TOPP TOPN T03 T07 T11 T15 T19 T23 T27 T31 T35 T39 T36 T32 T28 T24 T20 T16 T12 T08 T04 T00 G03
-+ G07 G11 G15 G19 G23 G27 G31 G35 G39 G36 G32 G28 G24 G20 G16 G12 G08 G04 G00 A3 B3 VBN VCASC TRKB
-+ ENA AVDD AVSS biafad_folder
+xf3 TOPP TOPN T03 T07 T11 T15 T19 T23 T27 T31 T35 T39 T36 T32 T28 T24 T20 T16 T12 T08 T04 T00 G0 G1
++ G2 G3 G4 G5 G6 G7 G8 G9 G9 G8 G7 G6 G5 G4 G3 G2 G1 G0 A3 B3 VBN VCASC TRKB ENA AVDD AVSS
++ biafad_folder
 
 * fine signals: folder outputs and their midpoints
 xint A0 B0 A1 B1 A2 B2 A3 B3 MA1 MB1 MA3 MB3 MA5 MB5 MA7 MB7 AVSS biafad_interp

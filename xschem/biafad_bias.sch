@@ -75,37 +75,45 @@ C {lab_pin.sym} 270 -80 0 0 {name=l49 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 270 -20 0 0 {name=l50 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 230 -50 0 0 {name=l51 sig_type=std_logic lab=ENAB}
 C {lab_pin.sym} 270 -50 0 0 {name=l52 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=MP3 L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=MP3 L=1 W=12 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 0 {name=l53 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 420 -220 0 0 {name=l54 sig_type=std_logic lab=VCASC}
 C {lab_pin.sym} 380 -250 0 0 {name=l55 sig_type=std_logic lab=NP1}
 C {lab_pin.sym} 420 -250 0 0 {name=l56 sig_type=std_logic lab=AVDD}
-T {20 uA} 440 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -50 0 0 {name=MCR L=0.15 W=2.4 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {60 uA, stiff cascode line} 440 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -50 0 0 {name=MCR L=0.15 W=7.2 nf=1 mult=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -80 0 0 {name=l57 sig_type=std_logic lab=VCASC}
 C {lab_pin.sym} 420 -20 0 0 {name=l58 sig_type=std_logic lab=VCR}
 C {lab_pin.sym} 380 -50 0 0 {name=l59 sig_type=std_logic lab=VCASC}
 C {lab_pin.sym} 420 -50 0 0 {name=l60 sig_type=std_logic lab=AVSS}
 T {cascode density, 165 uA per 20 um} 440 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 100 0 0 {name=RCR W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 100 0 0 {name=RCR W=0.35 L=11.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 70 0 0 {name=l61 sig_type=std_logic lab=VCR}
 C {lab_pin.sym} 420 130 0 0 {name=l62 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 400 100 0 0 {name=l63 sig_type=std_logic lab=AVSS}
-T {30 kohm, cascode sources near 0.6 V} 440 90 0 0 0.2 0.2 {}
+T {12.5 kohm, cascode sources near 0.75 V} 440 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 550 -50 0 0 {name=MOFF4 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 570 -80 0 0 {name=l64 sig_type=std_logic lab=VCASC}
 C {lab_pin.sym} 570 -20 0 0 {name=l65 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 530 -50 0 0 {name=l66 sig_type=std_logic lab=ENAB}
 C {lab_pin.sym} 570 -50 0 0 {name=l67 sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 150 0 0 {name=CDC W=23 L=23 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 550 120 0 0 {name=l68 sig_type=std_logic lab=VCASC}
+C {lab_pin.sym} 550 180 0 0 {name=l69 sig_type=std_logic lab=AVSS}
+T {1 pF, holds the line against cascode kick} 570 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 150 0 0 {name=CDB W=23 L=23 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 250 120 0 0 {name=l70 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 250 180 0 0 {name=l71 sig_type=std_logic lab=AVSS}
+T {1 pF, holds the tail line} 270 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -250 0 0 {name=MSR L=0.25 W=120 nf=1 mult=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 -280 0 0 {name=l68 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 720 -220 0 0 {name=l69 sig_type=std_logic lab=VSR}
-C {lab_pin.sym} 680 -250 0 0 {name=l70 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 720 -250 0 0 {name=l71 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 720 -280 0 0 {name=l72 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 720 -220 0 0 {name=l73 sig_type=std_logic lab=VSR}
+C {lab_pin.sym} 680 -250 0 0 {name=l74 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 720 -250 0 0 {name=l75 sig_type=std_logic lab=AVSS}
 T {pair replica at VCM} 740 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -50 0 0 {name=MSK L=2 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -80 0 0 {name=l72 sig_type=std_logic lab=VSR}
-C {lab_pin.sym} 720 -20 0 0 {name=l73 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 680 -50 0 0 {name=l74 sig_type=std_logic lab=ND1}
-C {lab_pin.sym} 720 -50 0 0 {name=l75 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 720 -80 0 0 {name=l76 sig_type=std_logic lab=VSR}
+C {lab_pin.sym} 720 -20 0 0 {name=l77 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 680 -50 0 0 {name=l78 sig_type=std_logic lab=ND1}
+C {lab_pin.sym} 720 -50 0 0 {name=l79 sig_type=std_logic lab=AVSS}
 T {15 uA, pair current} 740 -60 0 0 0.2 0.2 {}

@@ -38,25 +38,41 @@ C {capa.sym} 250 -150 0 0 {name=CWN m=1 value=4f footprint=1206 device="ceramic 
 C {lab_pin.sym} 250 -180 0 0 {name=l21 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 250 -120 0 0 {name=l22 sig_type=std_logic lab=AVSS}
 T {gate wire estimate} 270 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 120 0 0 {name=MSP L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 90 0 0 {name=l23 sig_type=std_logic lab=TAPP}
-C {lab_pin.sym} -280 150 0 0 {name=l24 sig_type=std_logic lab=VGP}
-C {lab_pin.sym} -320 120 0 0 {name=l25 sig_type=std_logic lab=GP}
-C {lab_pin.sym} -280 120 0 0 {name=l26 sig_type=std_logic lab=AVSS}
+C {capa.sym} -300 260 0 0 {name=CGP m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -300 230 0 0 {name=l23 sig_type=std_logic lab=GP}
+C {lab_pin.sym} -300 290 0 0 {name=l24 sig_type=std_logic lab=AVSS}
+T {boost line estimate} -280 250 0 0 0.2 0.2 {}
+C {capa.sym} -100 260 0 0 {name=CGN m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -100 230 0 0 {name=l25 sig_type=std_logic lab=GN}
+C {lab_pin.sym} -100 290 0 0 {name=l26 sig_type=std_logic lab=AVSS}
+T {boost line estimate} -80 250 0 0 0.2 0.2 {}
+C {capa.sym} -450 120 0 0 {name=CJP m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -450 90 0 0 {name=l27 sig_type=std_logic lab=TAPP}
+C {lab_pin.sym} -450 150 0 0 {name=l28 sig_type=std_logic lab=AVSS}
+T {p-well junction estimate} -430 110 0 0 0.2 0.2 {}
+C {capa.sym} -550 120 0 0 {name=CJN m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -550 90 0 0 {name=l29 sig_type=std_logic lab=TAPN}
+C {lab_pin.sym} -550 150 0 0 {name=l30 sig_type=std_logic lab=AVSS}
+T {p-well junction estimate} -530 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 120 0 0 {name=MSP L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 90 0 0 {name=l31 sig_type=std_logic lab=TAPP}
+C {lab_pin.sym} -280 150 0 0 {name=l32 sig_type=std_logic lab=VGP}
+C {lab_pin.sym} -320 120 0 0 {name=l33 sig_type=std_logic lab=GP}
+C {lab_pin.sym} -280 120 0 0 {name=l34 sig_type=std_logic lab=TAPP}
 T {as the folder slice} -260 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 120 0 0 {name=MSN L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -80 90 0 0 {name=l27 sig_type=std_logic lab=TAPN}
-C {lab_pin.sym} -80 150 0 0 {name=l28 sig_type=std_logic lab=VGN}
-C {lab_pin.sym} -120 120 0 0 {name=l29 sig_type=std_logic lab=GN}
-C {lab_pin.sym} -80 120 0 0 {name=l30 sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/nfet_01v8.sym} -100 120 0 0 {name=MSN L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 90 0 0 {name=l35 sig_type=std_logic lab=TAPN}
+C {lab_pin.sym} -80 150 0 0 {name=l36 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} -120 120 0 0 {name=l37 sig_type=std_logic lab=GN}
+C {lab_pin.sym} -80 120 0 0 {name=l38 sig_type=std_logic lab=TAPN}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 120 0 0 {name=MRP L=0.25 W=90 nf=1 mult=1 ad=26.1 as=26.1 pd=180.6 ps=180.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 90 0 0 {name=l31 sig_type=std_logic lab=VSR}
-C {lab_pin.sym} 120 150 0 0 {name=l32 sig_type=std_logic lab=VSR}
-C {lab_pin.sym} 80 120 0 0 {name=l33 sig_type=std_logic lab=VGP}
-C {lab_pin.sym} 120 120 0 0 {name=l34 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 120 90 0 0 {name=l39 sig_type=std_logic lab=VSR}
+C {lab_pin.sym} 120 150 0 0 {name=l40 sig_type=std_logic lab=VSR}
+C {lab_pin.sym} 80 120 0 0 {name=l41 sig_type=std_logic lab=VGP}
+C {lab_pin.sym} 120 120 0 0 {name=l42 sig_type=std_logic lab=AVSS}
 T {replica gate load, less the comparator} 140 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 120 0 0 {name=MRN L=0.25 W=90 nf=1 mult=1 ad=26.1 as=26.1 pd=180.6 ps=180.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 90 0 0 {name=l35 sig_type=std_logic lab=VSR}
-C {lab_pin.sym} 320 150 0 0 {name=l36 sig_type=std_logic lab=VSR}
-C {lab_pin.sym} 280 120 0 0 {name=l37 sig_type=std_logic lab=VGN}
-C {lab_pin.sym} 320 120 0 0 {name=l38 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 320 90 0 0 {name=l43 sig_type=std_logic lab=VSR}
+C {lab_pin.sym} 320 150 0 0 {name=l44 sig_type=std_logic lab=VSR}
+C {lab_pin.sym} 280 120 0 0 {name=l45 sig_type=std_logic lab=VGN}
+C {lab_pin.sym} 320 120 0 0 {name=l46 sig_type=std_logic lab=AVSS}

@@ -52,12 +52,12 @@ C {ipin.sym} 1120 -400 0 0 {name=p44 lab=ENA}
 C {ipin.sym} 1160 -400 0 0 {name=p45 lab=ENAB}
 C {iopin.sym} 1200 -400 0 0 {name=p46 lab=AVDD}
 C {iopin.sym} 1240 -400 0 0 {name=p47 lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -200 0 0 {name=MPN L=0.15 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -200 0 0 {name=MPN L=0.15 W=40 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -230 0 0 {name=l48 sig_type=std_logic lab=VREFN}
 C {lab_pin.sym} -580 -170 0 0 {name=l49 sig_type=std_logic lab=RN}
 C {lab_pin.sym} -620 -200 0 0 {name=l50 sig_type=std_logic lab=ENA}
 C {lab_pin.sym} -580 -200 0 0 {name=l51 sig_type=std_logic lab=AVSS}
-T {power-down switch, 40 ohm} -560 -210 0 0 0.2 0.2 {}
+T {power-down switch, 25 ohm} -560 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -400 -200 0 0 {name=REN1 W=2.85 L=3.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -400 -230 0 0 {name=l52 sig_type=std_logic lab=RN}
 C {lab_pin.sym} -400 -170 0 0 {name=l53 sig_type=std_logic lab=RN1}
@@ -262,12 +262,12 @@ C {sky130_fd_pr/res_high_po.sym} 1650 0 0 0 {name=REP4 W=2.85 L=3.2 model=res_hi
 C {lab_pin.sym} 1650 -30 0 0 {name=l199 sig_type=std_logic lab=RP1}
 C {lab_pin.sym} 1650 30 0 0 {name=l200 sig_type=std_logic lab=RP}
 C {lab_pin.sym} 1630 0 0 0 {name=l201 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MPP L=0.15 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MPP L=0.15 W=80 nf=1 mult=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -230 0 0 {name=l202 sig_type=std_logic lab=RP}
 C {lab_pin.sym} 1820 -170 0 0 {name=l203 sig_type=std_logic lab=VREFP}
 C {lab_pin.sym} 1780 -200 0 0 {name=l204 sig_type=std_logic lab=ENAB}
 C {lab_pin.sym} 1820 -200 0 0 {name=l205 sig_type=std_logic lab=AVDD}
-T {power-down switch, 40 ohm} 1840 -210 0 0 0.2 0.2 {}
+T {power-down switch, 25 ohm} 1840 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 100 0 0 {name=MCM L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 70 0 0 {name=l206 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 720 130 0 0 {name=l207 sig_type=std_logic lab=VCM}

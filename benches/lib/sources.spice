@@ -2,7 +2,8 @@
 * sources.spice   bench sources with real impedances
 * ============================================================================
 
-* IBIAS: 10 uA from a PMOS mirror on AVDD, as a board or parent macro gives it
+* IBIAS: 10 uA from a PMOS mirror on its own copy of AVDD, so that the
+* mirror reference is not counted as macro current
 .subckt bench_ibias IBIAS AVDD AVSS
 iref nref AVSS 10u
 xmr nref nref AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,0 +1,112 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# clocked.tcl   held gates, plates and fine signals with the real clocks
+# ============================================================================
+# One run of the converter on a staircase of DC inputs, read 0.1 ns before
+# each CLK edge, and one DC sweep of the folders at the same corner. Prints
+# alpha per slice, the coarse trip points, the plate residual at the sampling
+# instant, the input residual after full-scale steps and the shift of the
+# clocked fine signals against the DC sweep.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts sim.tcl]
+source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts clocked_analysis.tcl]
+
+# ----------------------------------------------------------------------------
+# Staircase
+# ----------------------------------------------------------------------------
+
+set period    10e-9
+set lsb_in    18.75e-3
+set warmup    {32 32 32}
+set spread    {}
+for {set k 0} {$k < 16} {incr k} { lappend spread [expr {2.3 + 4 * $k}] }
+set steps     {4 60 4 60}
+set positions [concat $warmup $spread $steps {32}]
+
+# input for sample n moves 0.4 ns after sample n - 1 is taken
+proc staircase {positions period lsb sign} {
+    set points [list 0 [expr {1.2 + $sign * ([lindex $positions 0] - 32) * $lsb / 2}]]
+    set n 0
+    foreach x $positions {
+        set v [expr {1.2 + $sign * ($x - 32) * $lsb / 2}]
+        if {$n > 0} {
+            set t [expr {($n - 1) * $period + $period / 2 + 0.5e-9}]
+            lappend points [format %.4e $t] [lindex $points end] [format %.4e [expr {$t + 0.2e-9}]] $v
+        }
+        incr n
+    }
+    return $points
+}
+
+set nodes {v(xadc.TOPP) v(xadc.TOPN) v(sp) v(sn)}
+for {set k 0} {$k < 40} {incr k} { lappend nodes [format v(xadc.T%02d) $k] }
+foreach f {0 1 2 3} {
+    for {set s 0} {$s < 10} {incr s} {
+        lappend nodes v(xadc.xcore.xf$f.xs$s.VGP) v(xadc.xcore.xf$f.xs$s.VGN)
+    }
+}
+for {set c 0} {$c < 9} {incr c} { lappend nodes v(xadc.xcoarse.GP$c) v(xadc.xcoarse.GN$c) }
+foreach {p n} {A0 B0 MA1 MB1 A1 B1 MA3 MB3 A2 B2 MA5 MB5 A3 B3 MA7 MB7} {
+    lappend nodes v(xadc.xcore.$p) v(xadc.xcore.$n)
+}
+
+set debug {}
+foreach name {F0 F1 F2 F3 F4 F5 F6 F7 C0 C1 C2 C3 C4 C5 C6 C7 C8} { lappend debug v(xadc.$name) }
+foreach name {D0 D1 D2 D3 D4 D5} { lappend debug v($name) }
+set half [expr {[sim::vdd] / 2.0}]
+set stop [expr {[llength $positions] * $period + 0.2e-9}]
+set tran "
+.include \$ROOT/benches/lib/sources.spice
+.include \$ROOT/spice/biafad.spice
+.include \$ROOT/benches/lib/converter_bench_top.spice
+.param tclk=$period tclkdelay=0.1n
+vsp sp 0 PWL([staircase $positions $period $lsb_in 1])
+vsn sn 0 PWL([staircase $positions $period $lsb_in -1])
+ven ens 0 {dvdd}
+.save [join $nodes] v(xadc.PS) v(CLK) [join $debug]
+.control
+set num_threads=1
+tran [expr {$period / 2}] $stop 0 100p
+linearize [join $nodes] [join $debug]
+wrdata clocked.txt [join $nodes]
+wrdata outputs.txt [join $debug]
+setplot tran1
+meas tran track_start_s when v(xadc.PS)=$half rise=1 td=100n
+meas tran clk_rise_s when v(CLK)=$half rise=1 td=100n
+let track_ns = (track_start_s - clk_rise_s) * 1e9
+echo \"track_start_ns = \$&track_ns\"
+.endc
+"
+
+set dc "
+.include \$ROOT/benches/lib/sources.spice
+.include \$ROOT/spice/biafad_folder.spice
+.include \$ROOT/benches/lib/fold_dc_circuit.spice
+.param vcm=1.0 lsbf=13.64m
+.control
+set num_threads=1
+dc vsweep -4 68 0.25
+wrdata fold_dc.txt v(A0,B0) v(MA1,MB1) v(A1,B1) v(MA3,MB3) v(A2,B2) v(MA5,MB5) v(A3,B3) v(MA7,MB7)
+.endc
+"
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+if {[catch {
+    set dir [sim::folder clocked]
+    set log [sim::run $dir clocked $tran]
+    sim::run $dir fold_dc $dc
+    set track [dict get [sim::values $log] track_start_ns]
+    set data [measure::read_wrdata [file join $dir clocked.txt] [llength $nodes]]
+    set sweep [measure::read_wrdata [file join $dir fold_dc.txt] 8]
+    set figures [clocked::analyse $data $sweep $positions [llength $warmup] [llength $spread] $period $lsb_in 13.64e-3]
+    dict for {name value} $figures { measure::print $name $value }
+    measure::print track_start_ns $track
+} message]} {
+    puts stderr "clocked: $message"
+    exit 1
+}

@@ -1,0 +1,16 @@
+* ramp125: 125 MS/s ramp, two conversions per code (schematic)
+* ============================================================================
+* ramp125.sp   missing codes on a ramp at 125 MS/s
+* ============================================================================
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8 dvdd=1.8 tclk=8n
+.include lib/ramp_body.spice
+
+.control
+set num_threads=1
+tran 100p 1056.2n
+wrdata ramp125.txt v(D0) v(D1) v(D2) v(D3) v(D4) v(D5)
+echo "sim_done = 1"
+.endc
+.end

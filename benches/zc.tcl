@@ -1,0 +1,68 @@
+#!/usr/bin/env tclsh
+# ============================================================================
+# zc.tcl   zero-crossing error of one mismatch sample
+# ============================================================================
+# A DC sweep of the folders, ladder and interpolator gives the 63 crossings
+# and the slope at each; a short transient gives the offset of each of eight
+# fine comparators, which moves the crossings of its fine signal by offset
+# over slope. The figure is the RMS error of the 63 crossings about their
+# least-squares line, in LSB.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts sim.tcl]
+source [file join $here .. scripts measure.tcl]
+source [file join $here .. scripts fold_dc.tcl]
+source [file join $here .. scripts zc_analysis.tcl]
+
+set dc "
+.include \$ROOT/benches/lib/sources.spice
+.include \$ROOT/spice/biafad_folder.spice
+.include \$ROOT/benches/lib/fold_dc_circuit.spice
+.param vcm=1.0 lsbf=13.64m
+.control
+set num_threads=1
+dc vsweep -4 68 0.25
+wrdata fold_dc.txt v(A0,B0) v(MA1,MB1) v(A1,B1) v(MA3,MB3) v(A2,B2) v(MA5,MB5) v(A3,B3) v(MA7,MB7)
+meas dc fine_cm_v find v(A0) at=32
+.endc
+"
+
+# eight comparators on one slow ramp, up then down, from the fine-node
+# impedance; the mean of the two trip points cancels the strobe delay
+set offsets "
+.param vspan=4m tramp=540n
+.param vcmf=\{vdd - 0.55\}
+vavdd AVDD 0 \{vdd\}
+vclk clks 0 PULSE(0 \{vdd\} 10n 100p 100p 4.9n 10n)
+rclk clks CLK 100
+vdiff diff 0 PWL(0 \{-vspan\} 12n \{-vspan\} \{12n + tramp\} \{vspan\} \{12n + 2 * tramp\} \{-vspan\})
+bsp srcp 0 V='vcmf + v(diff) / 2'
+bsn srcn 0 V='vcmf - v(diff) / 2'
+"
+for {set j 0} {$j < 8} {incr j} {
+    append offsets "rp$j srcp inp$j 3.3k\nrn$j srcn inn$j 3.3k\ncp$j inp$j 0 150f\ncn$j inn$j 0 150f\n"
+    append offsets "xc$j inp$j inn$j CLK q$j qb$j done$j AVDD 0 biafad_sa\n"
+    append offsets "meas tran up$j find v(diff) when v(q$j)='vdd/2' rise=1 from=15n\n"
+    append offsets "meas tran down$j find v(diff) when v(q$j)='vdd/2' fall=1 from=552n\n"
+}
+append offsets ".control\nset num_threads=1\ntran 50p 1092n 0 20p\n.endc\n"
+set offsets [string map {"meas tran" ".meas tran"} $offsets]
+
+if {[catch {
+    set dir [sim::folder zc]
+    sim::run $dir fold_dc $dc
+    set log [sim::run $dir offsets $offsets]
+    set values [sim::values $log]
+    set list {}
+    for {set j 0} {$j < 8} {incr j} {
+        lappend list [expr {([dict get $values up$j] + [dict get $values down$j]) / 2.0}]
+    }
+    set sweep [measure::read_wrdata [file join $dir fold_dc.txt] 8]
+    lassign [zc::error $sweep $list] rms worst
+    measure::print rms_lsb $rms
+    measure::print worst_lsb $worst
+    measure::print offset_max_mv [expr {1e3 * [lindex [measure::worst $list] 0]}]
+} message]} {
+    puts stderr "zc: $message"
+    exit 1
+}

@@ -1,0 +1,125 @@
+=========================
+BIAFAD design review
+=========================
+
+1. Findings and their tests
+===========================
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan, and who worked concrete cases through it by hand.
+A second review of the plan added case S1. Every fix below is in the
+converter as built. The last column names the bench and the row of
+``signoff/biafad.toml`` (or of the locked limits) that covers the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Ten alternately cross-connected pairs leave a folder output one tail
+       current off centre, so at slow and 85 C most fine signals never cross
+       zero.
+     - every_code, ramp rows
+     - One tail-matched offset current into one load of each folder, and an
+       end pair beyond each end of the range.
+     - ``fold_dc`` at every corner (rows ``r1_crossings``,
+       ``r1_error``); ``ramp``.
+   * - R2
+     - Three coarse comparators give four states for four fold periods, so a
+       boundary comparator that trips early aliases two periods.
+     - ramp and SNDR rows
+     - Boundary comparators at x = 0, 16, 32, 48, 64 and mid-fold comparators
+       at 8, 24, 40, 56; p = m - MSB near a boundary, p = b - 1 elsewhere.
+     - ``encoder`` bench, every coarse trip point moved by +3 and -3 LSB
+       (``logic_bench``).
+   * - R3
+     - Folding continues past the range ends, so inputs just outside alias to
+       codes inside it.
+     - function rows
+     - Range comparators at 0 and 64 and a clamp at both ends.
+     - ``encoder`` sweep from x = -12 to 76 with the null-input MSB forced
+       both ways; ``overdrive`` at every corner (row ``r3_overdrive``).
+   * - R4
+     - A coarse pair loaded only by a small comparator has a larger alpha than
+       a folder pair, which moves its trip point by several LSB.
+     - every_code, ramp rows
+     - Each coarse pair carries a replica of a folder pair's gate load.
+     - ``clocked`` at every corner prints every coarse trip point (row
+       ``r4_coarse``).
+   * - R5
+     - With 250 fF capacitors alpha is about 0.7 and the neighbours' pull at
+       85 C raises the zero-crossing error to 0.23 to 0.30 LSB.
+     - zc_sigma
+     - About 400 fF capacitors, a 15 ohm bootstrapped switch, comparator
+       offset sigma of 0.9 mV or less.
+     - ``zc`` (``zc_sigma``); ``clocked`` prints alpha of every pair (row
+       ``r5_alpha``); ``fold_dc`` prints the slope at every crossing (row
+       ``r5_slope``).
+   * - R6
+     - A transmission-gate plate switch at a mid tap has no overdrive at slow,
+       -40 C and 1.62 V, so plates keep part of the previous sample.
+     - every_code at slow corners
+     - NMOS plate switches with gates boosted to their tap plus AVDD.
+     - ``clocked`` at ss_cold and ss_hot prints the worst plate residual at
+       the sampling instant (row ``r6_plate``).
+   * - R7
+     - Eight large drains load each fine node, and the drain swing reaches the
+       floating gates through Cgd, moving crossings in a pattern that a DC
+       sweep cannot see.
+     - model_agreement, SNDR
+     - A common-gate cascode per folder output, and a switch that shorts each
+       folder output pair during tracking.
+     - ``clocked`` compares the held fine signals with the DC sweep at every
+       corner (row ``r7_shift``).
+   * - R8
+     - A fixed track-start delay spreads over corners, so tracking can start
+       before a slow comparator has decided.
+     - every_code at slow corners
+     - Tracking starts when all 17 comparators have decided, or at a maximum
+       delay; the shorted outputs take an undecided comparator's input to
+       zero.
+     - ``compspeed`` at ss_cold and ss_hot with the real clock generator
+       (``comp_resolve``).
+   * - R9
+     - Large matched tails put 10 to 22 pF on the bias line, and a wake figure
+       of "first good code" passes when the held code happens to match.
+     - wake
+     - Degenerated tails with small devices, a x10 bias stage, and a wake
+       figure taken to the end of the last conversion outside 1 LSB.
+     - ``wake`` with the input 8 LSB or more from the reset code and the held
+       code, EN at three phases of CLK (``wake``).
+   * - R10
+     - The bias diode keeps drawing IBIAS in power-down, and a clocked encoder
+       on the same supply draws tens of microamperes unseen by d_cosim.
+     - pd_current
+     - IBIAS cut by the macro and counted; the encoder on its own DVDD with
+       its clock gated by EN.
+     - ``pd`` with CLK running and IBIAS from a source on AVDD
+       (``pd_current``).
+   * - R11
+     - A device that discharges the bootstrap capacitor in power-down sees
+       about 3.3 V.
+     - reliability
+     - The sampler parks in hold with its capacitors charged.
+     - ``stress`` at ff_hot (row ``r11_stress``).
+   * - R12
+     - CI time rests on an unmeasured simulation rate.
+     - CI time
+     - The rate was measured on the first full run; section 2 of the README
+       records each bench's CPU time.
+     - CPU times in the README.
+   * - S1
+     - Tracking starts after the comparators decide, so its length, and the
+       residual of a full-scale step at the sampling instant, follow the
+       previous decision: a signal-dependent error at 45 MHz that a ramp
+       cannot show.
+     - SNDR at 45 MHz
+     - Input and plate resistances are budgeted in series, and the residual
+       of alternating near-full-scale samples is measured with the real
+       clocks.
+     - ``clocked`` at every corner (row ``s1_residual``).

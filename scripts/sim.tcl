@@ -1,0 +1,80 @@
+# ============================================================================
+# sim.tcl   ngspice runs for the command benches
+# ============================================================================
+# Under signoff the corner's models and the listed cells come from
+# SIGNOFF_HEADER and SIGNOFF_NETLIST; a hand run takes typical models and the
+# built leaf netlists.
+
+namespace eval sim {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+proc sim::setting {name default} {
+    global env
+    if {[info exists env(SIGNOFF_$name)] && $env(SIGNOFF_$name) ne ""} {
+        return $env(SIGNOFF_$name)
+    }
+    return $default
+}
+
+proc sim::folder {bench} {
+    variable root
+    set dir [setting DIR [file join $root build hand $bench]]
+    file mkdir $dir
+    return $dir
+}
+
+# models, parameters and cells
+proc sim::header {} {
+    variable root
+    global env
+    if {[info exists env(SIGNOFF_HEADER)]} {
+        return ".include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
+    }
+    set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    return ".lib $lib tt\n.param vdd=1.8 dvdd=1.8\n.include [file join $root benches lib cells.spice]\n"
+}
+
+proc sim::vdd {} { return [setting VDD 1.8] }
+
+# run one deck in its own file; any error line of ngspice fails the bench,
+# and so does a failed measure unless the caller reads failures itself
+proc sim::run {dir name body {may_fail 0}} {
+    variable root
+    set deck [file join $dir $name.sp]
+    set out [open $deck w]
+    puts $out "* $name"
+    puts $out [header]
+    puts $out [string map [list \$ROOT $root] $body]
+    puts $out ".end"
+    close $out
+    set log [file join $dir $name.log]
+    # the encoder's d_cosim library is named through $ROOT in an included
+    # file, which ngspice does not expand, so the run folder gets a link
+    set link [file join $dir {$ROOT}]
+    if {![file exists $link]} { file link -symbolic $link $root }
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    set in [open $log]
+    set text [read $in]
+    close $in
+    set bad [regexp -all -inline -line {^.*(?:Error|ERROR|Fatal|FATAL|error:|Timestep too small|simulation\(s\) aborted|Too (?:few|many) parameters).*$} $text]
+    if {$failed || [llength $bad]} {
+        error "ngspice failed on $name: [lindex [concat $bad [list $message]] 0]"
+    }
+    if {!$may_fail && [regexp -line {^\s*(?:\.?meas.*failed|\w+\s*=\s*failed)} $text line]} {
+        error "a measure of $name failed: $line"
+    }
+    return $text
+}
+
+# values printed by meas or echo as name = number
+proc sim::values {text} {
+    set found [dict create]
+    foreach {all name value} [regexp -all -inline -line {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s.*)?$} $text] {
+        dict set found [string tolower $name] $value
+    }
+    return $found
+}
