@@ -89,12 +89,18 @@ if {[catch {
 
     # alpha from two held samples of a folder-1 pair
     set calibrate [list 0 0 0 -0.25 0.25 0]
-    set extra ".meas tran t1 find v(xadc.TOPP,xadc.TOPN) at=[expr {3 * $period + 5e-9}]
-.meas tran h1 find v(xadc.xcore.xf1.xs5.VGP,xadc.xcore.xf1.xs5.VGN) at=[expr {4 * $period + 0.05e-9}]
-.meas tran t2 find v(xadc.TOPP,xadc.TOPN) at=[expr {4 * $period + 5e-9}]
-.meas tran h2 find v(xadc.xcore.xf1.xs5.VGP,xadc.xcore.xf1.xs5.VGN) at=[expr {5 * $period + 0.05e-9}]"
-    set values [sim::values [sim::run $dir calibrate [converter $calibrate $extra]]]
-    set alpha [expr {-([dict get $values h2] - [dict get $values h1]) / ([dict get $values t2] - [dict get $values t1])}]
+    set extra ""
+    foreach {name node at} [list \
+            p1 xadc.TOPP [expr {3 * $period + 5e-9}] n1 xadc.TOPN [expr {3 * $period + 5e-9}] \
+            p2 xadc.TOPP [expr {4 * $period + 5e-9}] n2 xadc.TOPN [expr {4 * $period + 5e-9}] \
+            a1 xadc.xcore.xf1.xs5.VGP [expr {4 * $period + 0.05e-9}] b1 xadc.xcore.xf1.xs5.VGN [expr {4 * $period + 0.05e-9}] \
+            a2 xadc.xcore.xf1.xs5.VGP [expr {5 * $period + 0.05e-9}] b2 xadc.xcore.xf1.xs5.VGN [expr {5 * $period + 0.05e-9}]] {
+        append extra ".meas tran $name find v($node) at=$at\n"
+    }
+    set v [sim::values [sim::run $dir calibrate [converter $calibrate $extra]]]
+    set top [expr {([dict get $v p2] - [dict get $v n2]) - ([dict get $v p1] - [dict get $v n1])}]
+    set held [expr {([dict get $v a2] - [dict get $v b2]) - ([dict get $v a1] - [dict get $v b1])}]
+    set alpha [expr {-$held / $top}]
     if {$alpha < 0.3 || $alpha > 1.0} { error "alpha of $alpha is not a sampler's" }
 
     # each crossing plus, then minus, a quarter LSB

@@ -58,7 +58,7 @@ if {[catch {
         lappend list [expr {([dict get $values up$j] + [dict get $values down$j]) / 2.0}]
     }
     set sweep [measure::read_wrdata [file join $dir fold_dc.txt] 8]
-    lassign [zc::error $sweep $list] rms worst
+    lassign [zc::figure $sweep $list] rms worst
     measure::print rms_lsb $rms
     measure::print worst_lsb $worst
     measure::print offset_max_mv [expr {1e3 * [lindex [measure::worst $list] 0]}]

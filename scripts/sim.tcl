@@ -60,11 +60,11 @@ proc sim::run {dir name body {may_fail 0}} {
     set in [open $log]
     set text [read $in]
     close $in
-    set bad [regexp -all -inline -line {^.*(?:Error|ERROR|Fatal|FATAL|error:|Timestep too small|simulation\(s\) aborted|Too (?:few|many) parameters).*$} $text]
+    set bad [regexp -all -inline -line {^[^\n]*(?:Error|ERROR|Fatal|FATAL|error:|Timestep too small|simulation\(s\) aborted|Too (?:few|many) parameters)[^\n]*$} $text]
     if {$failed || [llength $bad]} {
         error "ngspice failed on $name: [lindex [concat $bad [list $message]] 0]"
     }
-    if {!$may_fail && [regexp -line {^\s*(?:\.?meas.*failed|\w+\s*=\s*failed)} $text line]} {
+    if {!$may_fail && [regexp -line {^[ \t]*(?:\.?meas[^\n]*failed|\w+[ \t]*=[ \t]*failed)} $text line]} {
         error "a measure of $name failed: $line"
     }
     return $text
@@ -73,7 +73,7 @@ proc sim::run {dir name body {may_fail 0}} {
 # values printed by meas or echo as name = number
 proc sim::values {text} {
     set found [dict create]
-    foreach {all name value} [regexp -all -inline -line {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s.*)?$} $text] {
+    foreach {all name value} [regexp -all -inline -line {^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*([-+0-9.eE]+)(?:[ \t].*)?$} $text] {
         dict set found [string tolower $name] $value
     }
     return $found

@@ -36,8 +36,11 @@ proc wake::settle {times bits period enable window} {
     if {$bad eq ""} {
         error "no unsettled code in the window at [format %.4g $enable] s: the held code matches"
     }
+    # a window that never settles reports its own length, which is past
+    # any limit that the window was made for
     if {$bad >= [lindex $reads end-9 0]} {
-        error "the window at [format %.4g $enable] s never settles"
+        puts "# the window at [format %.4g $enable] s never settles"
+        return $window
     }
     return [expr {$bad + $period / 2.0 - $enable}]
 }

@@ -6,14 +6,15 @@ namespace eval zc {}
 
 # sweep: columns of the folder DC sweep; offsets: eight comparator trip
 # points (V). A comparator that trips at +o moves a crossing of slope s
-# (V per LSB, signed) by o / s. Returns {rms worst} in LSB.
-proc zc::error {sweep offsets} {
+# (V per LSB, signed) by o / s. Returns {rms worst} in LSB; a sweep with a
+# crossing missing returns 99 for both, since its error has no bound.
+proc zc::figure {sweep offsets} {
     if {[llength $offsets] != 8} {
         error "zc: eight comparator offsets needed, got [llength $offsets]"
     }
     lassign [fold_dc::analyse $sweep] found errors slopes ideal placed signals
     if {$found != 63} {
-        error "zc: $found of 63 crossings found"
+        return {99.0 99.0}
     }
     set moved {}
     foreach x $placed signal $signals {

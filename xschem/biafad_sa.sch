@@ -45,12 +45,6 @@ C {lab_pin.sym} 1260 -40 0 0 {name=l25 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 1300 -40 0 1 {name=l26 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1300 -70 0 1 {name=l27 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1300 -10 0 1 {name=l28 sig_type=std_logic lab=XN}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 280 0 0 {name=MRT L=0.18 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 280 0 0 {name=l29 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 1620 280 0 1 {name=l30 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 1620 250 0 1 {name=l31 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 1620 310 0 1 {name=l32 sig_type=std_logic lab=TAIL}
-T {pair off in reset, no memory} 1690 270 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -40 0 0 {name=MRLN L=0.18 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -40 0 0 {name=l33 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 1620 -40 0 1 {name=l34 sig_type=std_logic lab=AVDD}

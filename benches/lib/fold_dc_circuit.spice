@@ -16,7 +16,7 @@ vbdd BVDD 0 {vdd}
 xib IBIAS BVDD 0 bench_ibias
 xref VREFP VREFN VCM 0 bench_refs vcm_ref={vcm}
 xladder VREFP VREFN VCM T00 T01 T02 T03 T04 T05 T06 T07 T08 T09 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 ENA ENAB AVDD 0 biafad_ladder
-xbias IBIAS VCM VBN VCASC VSR ENA ENAB AVDD 0 biafad_bias
+xbias IBIAS VBN VCASC ENA ENAB AVDD 0 biafad_bias
 
 * held gate voltages of folder f, slice s: crossing at x = 2f + 1 + 8(s - 1)
 vsweep VX 0 32

@@ -220,6 +220,8 @@ check "wake, held code counts as unsettled" {$quick > 0 && $quick < $t}
 lassign [wake_waves 351e-9 52 {52}] times bits
 fails "wake, held code equal to the settled one" { wake::settle $times $bits 10e-9 351e-9 300e-9 }
 fails "wake, window too short" { wake::settle $times $bits 10e-9 351e-9 50e-9 }
+lassign [wake_waves 351e-9 12 {32 40 52 20 52 20 52 20 52 20 52 20 52 20 52 20 52 20 52 20 52 20 52 20 52 20 52 20 52 20 52}] times bits
+check "wake, unsettled window reports its length" {[wake::settle $times $bits 10e-9 351e-9 300e-9] == 300e-9}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -33,13 +33,13 @@ proc sweep {{moved -1} {by 0.0}} {
 }
 
 set zero {0 0 0 0 0 0 0 0}
-lassign [zc::error [sweep] $zero] rms worst
+lassign [zc::figure [sweep] $zero] rms worst
 check "ideal crossings, no error" {$rms < 0.01}
 
 # one comparator 1 mV high: its eight crossings move by 1 mV / 3.93 mV per LSB,
 # alternately left and right, which no line can absorb
 set slope [expr {0.01 * 3.14159265358979 / 8}]
-lassign [zc::error [sweep] {0 0 0.001 0 0 0 0 0}] rms worst
+lassign [zc::figure [sweep] {0 0 0.001 0 0 0 0 0}] rms worst
 set d [expr {0.001 / $slope}]
 check "one offset, rms" {[near $rms [expr {$d * sqrt(8.0 / 63)}] 0.01]}
 check "one offset, worst" {[near $worst $d 0.03]}
@@ -48,16 +48,16 @@ check "one offset, worst" {[near $worst $d 0.03]}
 # place by a comparator offset of -0.3 LSB at its rising crossings only if
 # the slope's sign is kept; a rising-only offset of that size cancels on
 # rising crossings and doubles on falling ones
-lassign [zc::error [sweep 5 0.3] $zero] base worst_base
-lassign [zc::error [sweep 5 0.3] [list 0 0 0 0 0 [expr {-0.3 * $slope}] 0 0]] rms worst
+lassign [zc::figure [sweep 5 0.3] $zero] base worst_base
+lassign [zc::figure [sweep 5 0.3] [list 0 0 0 0 0 [expr {-0.3 * $slope}] 0 0]] rms worst
 check "moved signal seen" {$base > 0.08}
 check "offset sign follows the slope" {$worst > $worst_base}
 
 # input faults
-check "seven offsets refused" {[catch {zc::error [sweep] {0 0 0 0 0 0 0}}]}
+check "seven offsets refused" {[catch {zc::figure [sweep] {0 0 0 0 0 0 0}}]}
 set broken [sweep]
 lset broken 4 [lmap v [lindex $broken 4] {expr {abs($v)}}]
-check "a signal that never crosses fails" {[catch {zc::error $broken $zero}]}
+check "a signal that never crosses reads 99" {[lindex [zc::figure $broken $zero] 0] == 99.0}
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
