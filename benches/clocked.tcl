@@ -80,17 +80,7 @@ echo \"track_start_ns = \$&track_ns\"
 .endc
 "
 
-set dc "
-.include \$ROOT/benches/lib/sources.spice
-.include \$ROOT/spice/biafad_folder.spice
-.include \$ROOT/benches/lib/fold_dc_circuit.spice
-.param vcm=1.0 lsbf=13.64m
-.control
-set num_threads=1
-dc vsweep -4 68 0.25
-wrdata fold_dc.txt v(A0,B0) v(MA1,MB1) v(A1,B1) v(MA3,MB3) v(A2,B2) v(MA5,MB5) v(A3,B3) v(MA7,MB7)
-.endc
-"
+set dc [sim::fold_dc -4 68 0.25]
 
 # ----------------------------------------------------------------------------
 # Runs

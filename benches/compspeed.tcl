@@ -19,17 +19,7 @@ source [file join $here .. scripts fold_dc.tcl]
 set period 10e-9
 set lsbf   13.64e-3
 
-set dc "
-.include \$ROOT/benches/lib/sources.spice
-.include \$ROOT/spice/biafad_folder.spice
-.include \$ROOT/benches/lib/fold_dc_circuit.spice
-.param vcm=1.0 lsbf=$lsbf
-.control
-set num_threads=1
-dc vsweep 28 44 0.05
-wrdata fold_dc.txt v(A0,B0) v(MA1,MB1) v(A1,B1) v(MA3,MB3) v(A2,B2) v(MA5,MB5) v(A3,B3) v(MA7,MB7)
-.endc
-"
+set dc [sim::fold_dc 28 44 0.05]
 
 # converter on a list of differential inputs, one per conversion
 proc converter {inputs extra} {

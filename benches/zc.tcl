@@ -14,18 +14,7 @@ source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts fold_dc.tcl]
 source [file join $here .. scripts zc_analysis.tcl]
 
-set dc "
-.include \$ROOT/benches/lib/sources.spice
-.include \$ROOT/spice/biafad_folder.spice
-.include \$ROOT/benches/lib/fold_dc_circuit.spice
-.param vcm=1.0 lsbf=13.64m
-.control
-set num_threads=1
-dc vsweep -4 68 0.25
-wrdata fold_dc.txt v(A0,B0) v(MA1,MB1) v(A1,B1) v(MA3,MB3) v(A2,B2) v(MA5,MB5) v(A3,B3) v(MA7,MB7)
-meas dc fine_cm_v find v(A0) at=32
-.endc
-"
+set dc [sim::fold_dc -4 68 0.25]
 
 # eight comparators on one slow ramp, up then down, from the fine-node
 # impedance; the mean of the two trip points cancels the strobe delay

@@ -78,3 +78,19 @@ proc sim::values {text} {
     }
     return $found
 }
+
+# folder DC sweep deck, from and to in LSB of the sweep, eight fine signals
+# written to fold_dc.txt
+proc sim::fold_dc {from to step} {
+    return "
+.include \$ROOT/benches/lib/sources.spice
+.include \$ROOT/spice/biafad_folder.spice
+.include \$ROOT/benches/lib/fold_dc_circuit.spice
+.param vcm=1.0 lsbf=13.64m
+.control
+set num_threads=1
+dc vsweep $from $to $step
+wrdata fold_dc.txt v(A0,B0) v(MA1,MB1) v(A1,B1) v(MA3,MB3) v(A2,B2) v(MA5,MB5) v(A3,B3) v(MA7,MB7)
+.endc
+"
+}

@@ -4,16 +4,9 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
+source [file join $root tests lib.tcl]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts clocked_analysis.tcl]
-
-set passed 0
-set failed 0
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} { incr passed } else { incr failed; puts "FAIL $name" }
-}
-proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
 
 # ----------------------------------------------------------------------------
 # A synthetic run
@@ -109,5 +102,4 @@ check "plate residual" {[near [dict get $figures plate_residual_lsb] [expr {0.00
 check "input residual" {[near [dict get $figures input_residual_lsb] 0.5 1e-3]}
 check "shift of fine 2" {[near [dict get $figures shift_lsb] 0.2 0.02]}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

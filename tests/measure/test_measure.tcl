@@ -4,36 +4,12 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
+source [file join $root tests lib.tcl]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts fold_dc.tcl]
 source [file join $root scripts codes.tcl]
 source [file join $root scripts overdrive.tcl]
 source [file join $root scripts wake.tcl]
-
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
-
-proc fails {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script}]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name (no error)"
-    }
-}
-
-proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
 
 proc scratch {name text} {
     set path [file join [file dirname [file normalize [info script]]] .. .. build tests $name]
@@ -223,5 +199,4 @@ fails "wake, window too short" { wake::settle $times $bits 10e-9 351e-9 50e-9 }
 lassign [wake_waves 351e-9 12 {32 40 52 20 52 20 52 20 52 20 52 20 52 20 52 20 52 20 52 20 52 20 52 20 52 20 52 20 52 20 52}] times bits
 check "wake, unsettled window reports its length" {[wake::settle $times $bits 10e-9 351e-9 300e-9] == 300e-9}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

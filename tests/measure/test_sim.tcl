@@ -4,14 +4,8 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
+source [file join $root tests lib.tcl]
 source [file join $root scripts sim.tcl]
-
-set passed 0
-set failed 0
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} { incr passed } else { incr failed; puts "FAIL $name" }
-}
 
 # two measures on successive lines, one with trailing words
 set log "up0                 =  -1.333970e-04\ndown0               =  -1.564232e-04\nd3 = 1.25e-09 targ= 5.3e-08 trig= 5.2e-08\nnot a value line\n"
@@ -25,5 +19,4 @@ check "text line ignored" {![dict exists $values not]}
 set values [sim::values "x = failed\ny = 2\n"]
 check "failed measure has no value" {![dict exists $values x] && [dict get $values y] == 2}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

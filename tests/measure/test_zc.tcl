@@ -4,17 +4,10 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
+source [file join $root tests lib.tcl]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts fold_dc.tcl]
 source [file join $root scripts zc_analysis.tcl]
-
-set passed 0
-set failed 0
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} { incr passed } else { incr failed; puts "FAIL $name" }
-}
-proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
 
 # ideal fine signals, 10 mV sine, crossings on x = j + 1 + 8i
 proc sweep {{moved -1} {by 0.0}} {
@@ -59,5 +52,4 @@ set broken [sweep]
 lset broken 4 [lmap v [lindex $broken 4] {expr {abs($v)}}]
 check "a signal that never crosses reads 99" {[lindex [zc::figure $broken $zero] 0] == 99.0}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
