@@ -3,7 +3,8 @@ BIAFAD design notes
 =======================
 
 Each note records a design failure met while the first cut was built, with
-its cause and the fix. Figures name the run that showed them.
+its cause and the fix. The runs named are ``signoff sim signoff/biafad.toml
+BENCH --corner tt`` on the design of the time.
 
 1. Boosters pulled the ladder taps
 ==================================
@@ -13,8 +14,8 @@ charging its capacitor's bottom plate from its own ladder tap at the start of
 tracking. In the first clocked run at typical the taps dipped by up to 1 V at
 every track start and had not recovered at the sampling instant, because a
 tap of a 500 ohm string cannot deliver the 0.1 to 0.4 pC that a booster takes
-within tracking. The codes of the first ramp run at typical were scattered
-over the whole range.
+within tracking (``clocked`` run). The codes of the ``ramp`` run were
+scattered over the whole range, with 44 codes missing.
 
 The boosters now serve a group of four adjacent taps each (ten in all), and
 each charges from a reference pin (VREFN for the three lowest groups, VCM for
@@ -27,21 +28,23 @@ simulation rate (note 4).
 =========================================
 
 In hold the joined top plates and the 98 pair gates float, and their common
-mode is held only by charge. The fine comparators precharge their tails at
-reset, which kicks the fine nodes up by several hundred millivolts; the kick
-reached the pair drains through the cascodes and the floating gates through
-Cgd, and the undecoupled cascode bias line bounced with it. In the clocked run
-at typical the top-plate common mode rose by 0.2 V in every hold, the ladder
-taps were pulled by the same amount in the next tracking phase, and the
-pairs were pushed towards triode.
+mode is held only by charge. At the start of hold the fine nodes were kicked
+up by up to 0.8 V (a fine node reached 1.87 V on a 1.8 V supply) as the fine
+comparators reset; the pair drains rose with them, the floating gates rose
+through Cgd, and the undecoupled cascode bias line bounced by 0.2 V. In the
+``clocked`` run the top-plate common mode rose by 0.2 V in every hold, the
+ladder taps were pulled by the same amount in the next tracking phase, and
+the pairs were pushed towards triode.
 
 Three changes were made: the cascode and tail bias lines carry 1 pF of MIM
 decoupling each, the cascode line runs at 60 uA instead of 20 uA, and an
 anchor ties the joined top plates to the input common mode through a 1 kohm
 divider across the input pins during hold. The anchor changes only the
 common charge, so the held difference is kept. A residual common-mode rise of
-about 0.12 V remains in hold (clocked run at typical after the change); the
-comparator kickback itself is still to be reduced.
+about 0.12 V remains in hold (``clocked`` run after the change). Removing the
+fine comparators' tail precharge did not change it measurably. The precharge
+was left out, and the comparator's own offset and speed benches have not been
+rerun since; the kick path is still to be found.
 
 3. Coarse comparators too slow and too costly
 =============================================
@@ -64,16 +67,29 @@ which would have made a ramp of 128 conversions a three-hour run. Two causes
 were found: the sparse solver spent half the time factoring, and ngspice cuts
 the truncation-error tolerance to 1 whenever XSPICE devices (the encoder's
 bridges) are present. KLU and xtrtol = 7 in every run, and the grouped
-boosters, bring the rate to about 0.9 s per nanosecond at typical.
+boosters, bring the rate to about 0.9 s per nanosecond at typical (``power``
+run, 250 ns in 4 minutes).
 
 5. Folder gain
 ==============
 
 With a tail of 30 uA the pairs of W·L 30 um2 sit in moderate inversion
 (gm/Id about 25), so the neighbours 8 LSB away still carry a third of their
-slope, and the fine-signal slope at a crossing is about 5 mV per LSB (folder
-DC sweep at typical) against the 9.5 mV that a folder gain of 0.7 gives. The
+slope, and the fine-signal slope at a crossing is about 5 mV per LSB
+(``fold_dc`` run) against the 9.5 mV that a folder gain of 0.7 gives. The
 comparator offset, referred through this slope, is then about 0.16 LSB on its
 own. Lowering the inversion level at the same area and current, or raising the
 loads within the headroom at 1.62 V, is the next step; the zero-crossing row
 stays open until then.
+
+6. Clocked fine signals lag the held input
+==========================================
+
+The ``clocked`` run compares the fine signals at the end of each hold with the
+folder DC sweep at the same held gate voltages. They differ by up to 2.3 LSB,
+in a pattern that looks like a lag towards the previous sample, while the
+held gates themselves agree with the input to within 0.5 LSB. On the
+``overdrive`` run the converter's span is about 8% wider than designed
+(codes 3 and 60 at 0.62 V beyond the ends), and the ``ramp`` run misses codes
+at both ends. The cause is not found yet; the settling of the pair source and
+drain nodes after the common-mode kick of note 2 is the first suspect.

@@ -118,18 +118,18 @@ converter as built, except that of S1, which is still open. The last column name
    * - R12
      - CI time rests on an unmeasured simulation rate.
      - CI time
-     - The rate was measured on the first full run; section 2 of the README
-       records each bench's CPU time.
-     - CPU times in the README.
+     - The rate was measured on the first full runs (about 0.9 s of one core
+       per simulated nanosecond at typical, after KLU and xtrtol = 7).
+     - CPU times in section 5 of the BIAFAD overview.
    * - S1
      - Tracking starts after the comparators decide, so its length, and the
        residual of a full-scale step at the sampling instant, follow the
        previous decision: a signal-dependent error at 45 MHz that a ramp
        cannot show.
      - SNDR at 45 MHz
-     - Not fixed yet. The residual of alternating near-full-scale samples is
-       measured with the real clocks: S1_FIGURE, so the case
-       holds. Budgeting the input and plate
-       resistances in series, and a track start that does not follow the
-       decisions, are the fixes to be made.
+     - Not fixed yet. The residual of alternating near-full-scale samples,
+       measured with the real clocks, is 5.8 LSB at ss_hot and 1.5 LSB at
+       typical (``clocked`` runs of ``signoff sim``), so the case holds.
+       Budgeting the input and plate resistances in series, and a track
+       start that does not follow the decisions, are the fixes to be made.
      - ``clocked`` at every corner (row ``s1_residual``, open).

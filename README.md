@@ -21,9 +21,42 @@ The signal path is shown below.
 
 ## 2. Results
 
-The table below holds every figure of the specification and of the design
-review, with its limit, the corner where it is worst, and whether it comes
-from the schematic, the extracted core or the model. RESULTS_TABLE
+The table below holds every row of the specification and of the design
+review with its limit, its worst value and the corner of that value. Every
+transistor figure is from the schematic with junction areas and estimated
+wire loads; nothing is extracted yet and the model is not built. The ramp
+rows come from the rehearsal of `.ci/run` on commit 0bfa2be, the encoder rows
+from `signoff sim` of its bench, and the others from `signoff sim
+signoff/biafad.toml` on commit 6c230b4 (the same circuit). Rows that are not
+met stand in `signoff/pending` with their reasons.
+
+| Row | Figure | Limit | Value | Corner | Source |
+|---|---|---|---|---|---|
+| function_typical | ramp bad steps, 100 MS/s | 0 | 2 | tt | schematic |
+| function_corners | ramp bad steps, 100 MS/s | 0 | 3 | ss_hot, ff_hot | schematic |
+| every_code | ramp missing codes, 100 MS/s | 0 | 13 | ff_hot | schematic |
+| every_code_125 (stretch) | ramp missing codes, 125 MS/s | 0 | 15 | ff_hot | schematic |
+| zc_sigma | zero-crossing error sigma | 0.2 LSB | not measured: the DC sweep at ss_cold outruns its time | ss_cold, ss_hot | schematic |
+| comp_resolve | quarter-LSB resolve time | 3 ns | not measured: the bench stops on a measure error | ss_cold, ss_hot | schematic |
+| power | supply, references, IBIAS | 5 mW | 5.74 mW | tt | schematic |
+| pd_current | power-down supply current | 2 uA | 5.5 uA | ff_hot | schematic |
+| wake | enable to settled conversion | 200 ns | 118 ns | ss_cold | schematic |
+| sndr_9mhz, sndr_45mhz | model SNDR | 34 dB | no model yet | - | model |
+| model_agreement | model against transistors | 0.25 LSB | no model yet | - | model |
+| logic_bench | encoder bench failures | 0 | 0 | - | RTL |
+| logic_reset | unknown outputs after reset | 0 | 0 | - | RTL |
+| flow_setup, flow_hold, flow_route | encoder flow | 0 | no flow yet | - | flow |
+| r1_crossings | fine-signal crossings in range | 63 | 63 | every corner | schematic |
+| r1_error | crossing error about the best line | 0.5 LSB | 0.53 LSB | ss_hot | schematic |
+| r3_overdrive | wrong codes beyond the range | 0 | 10 | ss_hot | schematic |
+| r4_coarse | worst coarse trip point | 3 LSB | 2.31 LSB | ff_hot | schematic |
+| r5_alpha | least pair alpha | 0.8 | 0.68 | ff_hot | schematic |
+| r5_slope | least fine-signal slope | 9.5 mV/LSB | 2.5 mV/LSB | ff_hot | schematic |
+| r6_plate | plate residual at sampling | 0.1 LSB | 9.5 LSB | ss_cold | schematic |
+| r7_shift | clocked against DC fine signals | 0.1 LSB | 2.85 LSB | ff_hot | schematic |
+| r11_stress | largest device voltage | 2.1 V | 2.11 V | ff_hot | schematic |
+| s1_residual | input residual after full-scale steps | 0.1 LSB | 5.79 LSB | ss_hot | schematic |
+
 
 ## 3. Use
 
@@ -58,5 +91,21 @@ The sources are arranged as the table shows.
 
 ## 5. Bench CPU time
 
-Each bench's CPU time in the run named in section 2 is given below, one core
-each. No limit applies to these times. CPU_TABLE
+The CPU times below were read from the run folders of the same runs, each
+run on one thread while seven others ran beside it; they gate nothing. A
+whole `signoff run` takes about 70 minutes of wall time on 8 cores, set by
+the ramp benches, zc and the slow-corner DC sweeps.
+
+| Bench | Runs | Minutes a run |
+|---|---|---|
+| ramp | 4 corners | 18.8 to 20.7 |
+| ramp125 | 4 corners | 17.5 to 19.8 |
+| wake | ss_cold | 15.3 |
+| clocked | 4 corners | 9.0 to 10.9 |
+| compspeed | ss_cold, ss_hot | 12.8 to 14.2 |
+| fold_dc | 4 corners | 7.4 to 17.2 |
+| overdrive | 4 corners | 2.0 to 2.6 |
+| power | tt | 4.3 |
+| pd | ff_hot | 4.2 |
+| stress | ff_hot | 0.4 |
+| zc | 20 samples at each slow corner | up to 4, its time-out |
