@@ -36,7 +36,7 @@ met stand in `signoff/pending` with their reasons.
 | function_corners | ramp bad steps, 100 MS/s | 0 | 3 | ss_hot, ff_hot | schematic |
 | every_code | ramp missing codes, 100 MS/s | 0 | 13 | ff_hot | schematic |
 | every_code_125 (stretch) | ramp missing codes, 125 MS/s | 0 | 15 | ff_hot | schematic |
-| zc_sigma | zero-crossing error sigma | 0.2 LSB | not measured: the DC sweep at ss_cold outruns its time | ss_cold, ss_hot | schematic |
+| zc_sigma | zero-crossing error sigma | 0.2 LSB | not measured: the DC sweeps with mismatch outrun the bench time | ss_cold, ss_hot | schematic |
 | comp_resolve | quarter-LSB resolve time | 3 ns | not measured: the bench stops on a measure error | ss_cold, ss_hot | schematic |
 | power | supply, references, IBIAS | 5 mW | 5.74 mW | tt | schematic |
 | pd_current | power-down supply current | 2 uA | 5.5 uA | ff_hot | schematic |
@@ -84,7 +84,7 @@ The sources are arranged as the table shows.
 | `spice/` | hand-written levels above the leaves, one block a file |
 | `rtl/` | encoder |
 | `benches/` | ngspice decks and command benches |
-| `scripts/` | netlisting and measurement scripts (Tcl) |
+| `scripts/` | netlisting and measurement scripts (Tcl); `scripts/gen/` writes the folder, ladder, bias and anchor schematics and the netlists above the leaves |
 | `tests/` | tests of the measurement scripts, and `tests/cases/` |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design review record and design notes |
