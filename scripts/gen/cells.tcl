@@ -8,25 +8,29 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root scripts gen schematic.tcl]
 
+# sampling capacitors with their parasitics and plate switches, shared by the
+# folder and coarse slices
+proc sampling_pair {cap_note switch_note {pair_note ""}} {
+    mim CP -300 -150 VGP TOPP 14 14 $cap_note
+    mim CN -100 -150 VGN TOPN 14 14 $pair_note
+    cap CBP -300 -20 TOPP AVSS 12f "bottom-plate parasitic estimate"
+    cap CBN -100 -20 TOPN AVSS 12f "bottom-plate parasitic estimate"
+    cap CWP 100 -150 VGP AVSS 4f "gate wire estimate"
+    cap CWN 250 -150 VGN AVSS 4f "gate wire estimate"
+    cap CGP -300 260 GP AVSS 3f "boost line estimate"
+    cap CGN -100 260 GN AVSS 3f "boost line estimate"
+    cap CJP -450 120 TAPP AVSS 4f "p-well junction estimate"
+    cap CJN -550 120 TAPN AVSS 4f "p-well junction estimate"
+    fet nfet_01v8 MSP -300 120 TAPP GP VGP TAPP 2.5 0.15 $switch_note
+    fet nfet_01v8 MSN -100 120 TAPN GN VGN TAPN 2.5 0.15
+}
+
 hdr "biafad_fslice.sch   folder slice, sampling pair and tail"
 set x -400
 foreach {k net} {iopin TOPP iopin TOPN iopin TAPP iopin TAPN ipin GP ipin GN iopin OUTA iopin OUTB ipin VBN ipin ENA iopin AVSS} {
     pin $k $x -300 $net; incr x 60
 }
-# sampling capacitors, top plate to the gate side
-mim CP -300 -150 VGP TOPP 14 14 "400 fF, alpha 0.77"
-mim CN -100 -150 VGN TOPN 14 14 "400 fF, alpha 0.77"
-cap CBP -300 -20 TOPP AVSS 12f "bottom-plate parasitic estimate"
-cap CBN -100 -20 TOPN AVSS 12f "bottom-plate parasitic estimate"
-cap CWP 100 -150 VGP AVSS 4f "gate wire estimate"
-cap CWN 250 -150 VGN AVSS 4f "gate wire estimate"
-cap CGP -300 260 GP AVSS 3f "boost line estimate"
-cap CGN -100 260 GN AVSS 3f "boost line estimate"
-cap CJP -450 120 TAPP AVSS 4f "p-well junction estimate"
-cap CJN -550 120 TAPN AVSS 4f "p-well junction estimate"
-# plate switches
-fet nfet_01v8 MSP -300 120 TAPP GP VGP TAPP 2.5 0.15 "tau 0.47 ns at ss hot, own p-well"
-fet nfet_01v8 MSN -100 120 TAPN GN VGN TAPN 2.5 0.15
+sampling_pair "400 fF, alpha 0.77" "tau 0.47 ns at ss hot, own p-well" "400 fF, alpha 0.77"
 # pair
 fet nfet_01v8_lvt M1 100 120 OUTA VGP VS AVSS 120 0.25 "WL 30 um2, gm/Id 25"
 fet nfet_01v8_lvt M2 300 120 OUTB VGN VS AVSS 120 0.25
@@ -81,18 +85,7 @@ set x -400
 foreach {k net} {iopin TOPP iopin TOPN iopin TAPP iopin TAPN ipin GP ipin GN iopin VGP iopin VGN iopin AVSS} {
     pin $k $x -300 $net; incr x 60
 }
-mim CP -300 -150 VGP TOPP 14 14 "as the folder slice"
-mim CN -100 -150 VGN TOPN 14 14
-cap CBP -300 -20 TOPP AVSS 12f "bottom-plate parasitic estimate"
-cap CBN -100 -20 TOPN AVSS 12f "bottom-plate parasitic estimate"
-cap CWP 100 -150 VGP AVSS 4f "gate wire estimate"
-cap CWN 250 -150 VGN AVSS 4f "gate wire estimate"
-cap CGP -300 260 GP AVSS 3f "boost line estimate"
-cap CGN -100 260 GN AVSS 3f "boost line estimate"
-cap CJP -450 120 TAPP AVSS 4f "p-well junction estimate"
-cap CJN -550 120 TAPN AVSS 4f "p-well junction estimate"
-fet nfet_01v8 MSP -300 120 TAPP GP VGP TAPP 2.5 0.15 "as the folder slice"
-fet nfet_01v8 MSN -100 120 TAPN GN VGN TAPN 2.5 0.15
+sampling_pair "as the folder slice" "as the folder slice"
 mim CRP 100 120 VGP AVSS 6.9 6.9 "95 fF, folder gate load less comparator"
 mim CRN 300 120 VGN AVSS 6.9 6.9
 note 100 250 "MIM, not a MOS replica: a MOS gate near threshold is too nonlinear"
