@@ -6,16 +6,13 @@
 + STRB PS TRK TRKB HLD HLDB ENA ENAB AVDD AVSS
 
 * ----------------------------------------------------------------------------
-* Clock gate and strobe
+* Clock gate
 * ----------------------------------------------------------------------------
 xgate   CLK EN NCLK            AVDD AVSS biafad_gnand2x4
-xstrb1  NCLK STRB1             AVDD AVSS biafad_ginv4
-xstrb2  STRB1 STRB2            AVDD AVSS biafad_ginv16
-xstrb3  STRB2 STRB             AVDD AVSS biafad_ginv16
-xstrb4  STRB2 STRB             AVDD AVSS biafad_ginv16
+xcki    NCLK CKI               AVDD AVSS biafad_ginv4
 
 * ----------------------------------------------------------------------------
-* Decided detector
+* Decided detector and decided latch
 * ----------------------------------------------------------------------------
 xall0   D0 D1 D2 ALL0          AVDD AVSS biafad_gnand3
 xall1   D3 D4 D5 ALL1          AVDD AVSS biafad_gnand3
@@ -27,22 +24,39 @@ xall6   ALL0 ALL1 ALL2 ALL6    AVDD AVSS biafad_gnor3
 xall7   ALL3 ALL4 ALL5 ALL7    AVDD AVSS biafad_gnor3
 xall8   ALL6 ALL7 ALLB         AVDD AVSS biafad_gnand2
 
+* Set once all 17 have decided, cleared while CLK is low. The strobe ends at
+* the latch, not at the detector, whose inputs fall as the comparators reset.
+xdl     ALLB DLB DL            AVDD AVSS biafad_gnand2
+xdlb    CKI DL DLB             AVDD AVSS biafad_gnand2
+
+* ----------------------------------------------------------------------------
+* Strobe
+* ----------------------------------------------------------------------------
+* High from the CLK rise until the decided latch sets. A comparator still
+* undecided at the maximum delay keeps its strobe and resets at the CLK fall.
+xstrb0  CKI DLB STRBN          AVDD AVSS biafad_gnand2x4
+xstrb1  STRBN STRB1            AVDD AVSS biafad_ginv4
+xstrb2  STRB1 STRB2            AVDD AVSS biafad_ginv16
+xstrb3  STRB2 STRB             AVDD AVSS biafad_ginv16
+xstrb4  STRB2 STRB             AVDD AVSS biafad_ginv16
+
 * ----------------------------------------------------------------------------
 * Maximum decision time
 * ----------------------------------------------------------------------------
-* Long-channel stages hold this delay within 15% over the corners. It is set to
-* 1.25 ns at ss_cold rather than 1.5 ns, so that tracking keeps 3.5 ns there.
-* A quarter-LSB decision is already locked 0.5 ns after the strobe.
-xdly1   STRB DLY1              AVDD AVSS biafad_gdly
+* Long-channel stages hold this delay within 15% over the corners. It runs
+* from the gated clock and sets 1.25 ns at ss_cold rather than 1.5 ns, so
+* that tracking keeps 3.5 ns there.
+xdly1   CKI DLY1               AVDD AVSS biafad_gdly
 xdly2   DLY1 DLY2              AVDD AVSS biafad_gdly
 xdly3   DLY2 DLYB              AVDD AVSS biafad_ginv4
 
 * ----------------------------------------------------------------------------
 * Track start and plate-switch phase
 * ----------------------------------------------------------------------------
-* PS falls two stages after CLK, straight from the clock gate, because its fall
-* is the sampling instant.
-xts     ALLB DLYB TS           AVDD AVSS biafad_gnand2x4
+* Tracking starts at the decided latch or at the maximum delay. PS falls two
+* stages after CLK, straight from the clock gate, because its fall is the
+* sampling instant.
+xts     DLB DLYB TS            AVDD AVSS biafad_gnand2x4
 xtsb    TS TSB                 AVDD AVSS biafad_ginv16
 xps     NCLK TSB PS            AVDD AVSS biafad_gnor2x4
 xpsl    NCLK TSB PSL           AVDD AVSS biafad_gnor2x2

@@ -10,11 +10,11 @@ source [file join $root scripts gen schematic.tcl]
 
 # sampling capacitors with their parasitics and plate switches, shared by the
 # folder and coarse slices
-proc sampling_pair {cap_note switch_note {pair_note ""}} {
-    mim CP -300 -150 VGP TOPP 14 14 $cap_note
-    mim CN -100 -150 VGN TOPN 14 14 $pair_note
-    cap CBP -300 -20 TOPP AVSS 12f "bottom-plate parasitic estimate"
-    cap CBN -100 -20 TOPN AVSS 12f "bottom-plate parasitic estimate"
+proc sampling_pair {side bottom cap_note switch_note {pair_note ""}} {
+    mim CP -300 -150 VGP TOPP $side $side $cap_note
+    mim CN -100 -150 VGN TOPN $side $side $pair_note
+    cap CBP -300 -20 TOPP AVSS $bottom "bottom-plate parasitic estimate"
+    cap CBN -100 -20 TOPN AVSS $bottom "bottom-plate parasitic estimate"
     cap CWP 100 -150 VGP AVSS 4f "gate wire estimate"
     cap CWN 250 -150 VGN AVSS 4f "gate wire estimate"
     cap CGP -300 260 GP AVSS 3f "boost line estimate"
@@ -30,13 +30,13 @@ set x -400
 foreach {k net} {iopin TOPP iopin TOPN iopin TAPP iopin TAPN ipin GP ipin GN iopin OUTA iopin OUTB ipin VBN ipin ENA iopin AVSS} {
     pin $k $x -300 $net; incr x 60
 }
-sampling_pair "400 fF, alpha 0.77" "tau 0.47 ns at ss hot, own p-well" "400 fF, alpha 0.77"
+sampling_pair 14 12f "400 fF, alpha 0.77" "tau 0.2 ns, own p-well" "400 fF, alpha 0.77"
 # pair
 fet nfet_01v8_lvt M1 100 120 OUTA VGP VS AVSS 120 0.25 "WL 30 um2, gm/Id 25"
 fet nfet_01v8_lvt M2 300 120 OUTB VGN VS AVSS 120 0.25
 cap CWS 450 120 VS AVSS 5f "source wire estimate"
 # degenerated tail
-fet nfet_01v8 MT 200 300 VS VBN VT AVSS 4 2 "30 uA, matched by RD"
+fetn nfet_01v8 MT 200 300 VS VBN VT AVSS 10 1 2 "30 uA, matched by RD; saturated down to VS 0.45 V"
 res RD 220 450 VT VD AVSS 1.41 25 "6 kohm, 0.18 V drop"
 fet nfet_01v8 MPD 200 600 VD ENA AVSS AVSS 2 0.15 "power-down switch"
 save xschem/biafad_fslice.sch
@@ -57,7 +57,7 @@ cap CXB -100 200 XB AVSS 30f "drain line wire estimate"
 cap COA 100 50 OUTA AVSS 8f "output wire estimate"
 cap COB 250 50 OUTB AVSS 8f "output wire estimate"
 # offset current, a copy of the slice tail
-fet nfet_01v8 MT 400 150 XB VBN VT AVSS 4 2 "one tail, cancels the even-pair offset"
+fetn nfet_01v8 MT 400 150 XB VBN VT AVSS 10 1 2 "one tail, cancels the even-pair offset"
 res RD 420 300 VT VD AVSS 1.41 25
 fet nfet_01v8 MPD 400 450 VD ENA AVSS AVSS 2 0.15
 save xschem/biafad_fload.sch
@@ -71,9 +71,9 @@ foreach {k net} {iopin A0 iopin B0 iopin A1 iopin B1 iopin A2 iopin B2 iopin A3 
 set x -400
 foreach {from mid to} {A0 MA1 A1 B0 MB1 B1 A1 MA3 A2 B1 MB3 B2 A2 MA5 A3 B2 MB5 B3 A3 MA7 B0 B3 MB7 A0} {
     set i [expr {($x+400)/50}]
-    res R${i}a $x -100 $from $mid AVSS 1.41 5.3 [expr {$i==0 ? "1.5 kohm, half the load" : ""}]
-    res R${i}b $x 50 $mid $to AVSS 1.41 5.3
-    cap CM$i $x 200 $mid AVSS 6f
+    res R${i}a $x -100 $from $mid AVSS 1.41 13.3 [expr {$i==0 ? "3.3 kohm, string two loads: settles in 0.65 ns" : ""}]
+    res R${i}b $x 50 $mid $to AVSS 1.41 13.3
+    cap CM$i $x 200 $mid AVSS 8f
     incr x 50
 }
 note -400 300 "folder 3 joins folder 0 with its output swapped"
@@ -85,14 +85,14 @@ set x -400
 foreach {k net} {iopin TOPP iopin TOPN iopin TAPP iopin TAPN ipin GP ipin GN iopin VGP iopin VGN iopin AVSS} {
     pin $k $x -300 $net; incr x 60
 }
-sampling_pair "as the folder slice" "as the folder slice"
-mim CRP 100 120 VGP AVSS 6.9 6.9 "95 fF, folder gate load less comparator"
-mim CRN 300 120 VGN AVSS 6.9 6.9
+sampling_pair 8.5 5f "150 fF, input load" "as the folder slice"
+mim CRP 100 120 VGP AVSS 4.4 4.4 "folder alpha: gate load less comparator, scaled"
+mim CRN 300 120 VGN AVSS 4.4 4.4
 note 100 250 "MIM, not a MOS replica: a MOS gate near threshold is too nonlinear"
 save xschem/biafad_cslice.sch
 
 # ---------------------------------------------------------------- ladder
-hdr "biafad_ladder.sch   differential tap string with power-down switches"
+hdr "biafad_ladder.sch   differential tap string, decoupled taps, centre at VCM"
 set x -600
 set ports {iopin VREFP iopin VREFN iopin VCM}
 for {set k 0} {$k < 40} {incr k} { lappend ports iopin [format T%02d $k] }
@@ -100,31 +100,35 @@ lappend ports ipin ENA ipin ENAB iopin AVDD iopin AVSS
 foreach {k net} $ports {
     pin $k $x -400 $net; incr x 40
 }
-fet nfet_01v8 MPN -600 -200 VREFN ENA RN AVSS 40 0.15 "power-down switch, 25 ohm"
-res REN1 -400 -200 RN RN1 AVSS 2.85 3.2 "end, 2.5 units"
-res REN2 -400 -100 RN1 RN2 AVSS 2.85 3.2
-res REN3 -450 0 RN2 T00 AVSS 2.85 3.2
-res REN4 -350 0 RN2 T00 AVSS 2.85 3.2
+
+# ends
+fetn nfet_01v8 MPN -600 -200 VREFN ENA RN AVSS 120 0.15 12 "power-down switch, 8 ohm"
+res REN -400 -100 RN T00 AVSS 5.73 3.62 "end, 2.75 units"
+res REP 1650 -100 T39 RP AVSS 5.73 3.62 "end, 2.75 units"
+fetn pfet_01v8 MPP 1800 -200 VREFP ENAB RP AVDD 240 0.15 24 "power-down switch, 8 ohm"
+
+# string, centre tied to VCM
 set x -200
 for {set k 0} {$k < 39} {incr k} {
     set a [format T%02d $k]; set b [format T%02d [expr {$k+1}]]
     if {$k == 19} {
-        res RU19a $x -200 T19 VC AVSS 2.85 3.2 "centre unit as two halves"
-        res RU19b [expr {$x+40}] -200 T19 VC AVSS 2.85 3.2
-        res RU19c $x -100 VC T20 AVSS 2.85 3.2
-        res RU19d [expr {$x+40}] -100 VC T20 AVSS 2.85 3.2
+        res RU19a $x -200 T19 VCM AVSS 5.73 0.5 "centre unit as two, at VCM"
+        res RU19b [expr {$x+40}] -200 T19 VCM AVSS 5.73 0.5
+        res RU19c $x -100 VCM T20 AVSS 5.73 0.5
+        res RU19d [expr {$x+40}] -100 VCM T20 AVSS 5.73 0.5
         incr x 80
         continue
     }
-    res RU$k $x -200 $a $b AVSS 2.85 3.2 [expr {$k==0 ? "500 ohm unit, LSB_F 13.6 mV" : ""}]
+    res RU$k $x -200 $a $b AVSS 5.73 0.5 [expr {$k==0 ? "100 ohm unit, plates settle on it" : ""}]
     incr x 40
 }
-res REP1 1600 -200 T39 RP2 AVSS 2.85 3.2 "end, 2.5 units"
-res REP2 1700 -200 T39 RP2 AVSS 2.85 3.2
-res REP3 1650 -100 RP2 RP1 AVSS 2.85 3.2
-res REP4 1650 0 RP1 RP AVSS 2.85 3.2
-fet pfet_01v8 MPP 1800 -200 VREFP ENAB RP AVDD 80 0.15 "power-down switch, 25 ohm"
-fet pfet_01v8 MCM 700 100 VCM ENAB VC AVDD 8 0.15 "centre held at VCM"
+
+# tap decoupling
+set x -200
+for {set k 0} {$k < 40} {incr k} {
+    mim CD$k $x 100 [format T%02d $k] AVSS 15.5 15.5 [expr {$k==0 ? "0.5 pF, takes the plate-switch charge" : ""}]
+    incr x 40
+}
 save xschem/biafad_ladder.sch
 
 # ---------------------------------------------------------------- bias
@@ -141,7 +145,7 @@ fet pfet_01v8 MP1 -200 -250 NP1 NP1 AVDD AVDD 20 1 "local diode, 100 uA"
 fet pfet_01v8 MOFF2 -50 -250 NP1 ENA AVDD AVDD 1 0.15
 # tail line
 fet pfet_01v8 MP2 100 -250 VBN NP1 AVDD AVDD 18 1 "90 uA, fast tail line"
-fet nfet_01v8 MTR 100 -50 VBN VBN VTR AVSS 12 2 "three tails in parallel"
+fetn nfet_01v8 MTR 100 -50 VBN VBN VTR AVSS 30 1 6 "three tails in parallel"
 res RDR 120 100 VTR VDR AVSS 1.41 7.5 "2 kohm, a third of RD"
 fet nfet_01v8 MPDR 100 250 VDR ENA AVSS AVSS 4 0.15
 fet nfet_01v8 MOFF3 250 -50 VBN ENAB AVSS AVSS 1 0.15
@@ -154,13 +158,21 @@ mim CDC 550 150 VCASC AVSS 23 23 "1 pF, holds the line against cascode kick"
 mim CDB 250 150 VBN AVSS 23 23 "1 pF, holds the tail line"
 save xschem/biafad_bias.sch
 
-hdr "biafad_anchor.sch   hold-phase common-mode anchor of the top plates"
+hdr "biafad_anchor.sch   hold common mode of the top plates"
 set x -400
-foreach {k net} {iopin VINP iopin VINN iopin TOP ipin HLDB iopin AVDD iopin AVSS} {
+foreach {k net} {iopin TOPP iopin TOPN ipin HLD ipin HLDB iopin AVDD iopin AVSS} {
     pin $k $x -300 $net; incr x 60
 }
-res RA -300 -150 VINP CM AVSS 1.41 7.5 "2 kohm, 1% input loss"
-res RB -100 -150 VINN CM AVSS 1.41 7.5 "matched to RA"
-fet pfet_01v8 MA 100 -150 TOP HLDB CM AVDD 4 0.18 "on in hold, 300 ohm"
-cap CWC 300 -150 CM AVSS 5f "wire estimate"
+fetn pfet_01v8 MAP -100 -150 CM HLDB TOPP AVDD 80 0.15 8 "on in hold, 45 ohm, top plates settle in 0.3 ns"
+fetn pfet_01v8 MAN 100 -150 CM HLDB TOPN AVDD 80 0.15 8
+for {set k 0} {$k < 9} {incr k} {
+    mim CA$k [expr {300 + 60*$k}] -150 CM AVSS 30 30 [expr {$k==0 ? "16.6 pF, settles to the hold common mode" : ""}]
+}
+cap CWC 900 -150 CM AVSS 20f "wire estimate"
+
+# The input switch leaves about 0.25 pC of channel and overlap charge on its
+# top plate as it opens. HLD rising returns it through these capacitors, so
+# the hold common mode stays near the input's.
+mim CCP -100 150 TOPP HLD 8.4 8.4 "140 fF, 1.8 V step returns 0.25 pC"
+mim CCN 100 150 TOPN HLD 8.4 8.4
 save xschem/biafad_anchor.sch

@@ -29,24 +29,33 @@ proc fet {type name x y d g s b w l {why ""}} {
     fetn $type $name $x $y $d $g $s $b $w $l 1 $why
 }
 
-# nf fingers of W/nf each; inner diffusions are shared, 0.29 um long, and the
-# two outer ones 0.29 um with their perimeter, which an even nf gives to the
-# source
+# nf fingers of W/nf each; every diffusion strip is 0.29 um long and counts
+# its full perimeter, gate edges included, as a single finger does
 proc fetn {type name x y d g s b w l nf {why ""}} {
     global out
     set fw [expr {double($w) / $nf}]
-    if {$nf == 1} {
-        set ad [expr {$w*0.29}]; set as $ad
-        set pd [expr {2*($w+0.29)}]; set ps $pd
-    } else {
-        set nd [expr {($nf + 1) / 2}]
-        set ns [expr {$nf / 2 + 1}]
-        set ad [expr {$nd * $fw * 0.29}]
-        set as [expr {$ns * $fw * 0.29}]
-        set pd [expr {$nd * 2 * 0.29 + ($nf % 2 ? 2 * $fw : 0)}]
-        set ps [expr {$ns * 2 * 0.29 + ($nf % 2 ? 0 : 2 * $fw)}]
-    }
+    set nd [expr {$nf == 1 ? 1 : ($nf + 1) / 2}]
+    set ns [expr {$nf == 1 ? 1 : $nf / 2 + 1}]
+    set ad [expr {$nd * $fw * 0.29}]
+    set as [expr {$ns * $fw * 0.29}]
+    set pd [expr {$nd * 2 * ($fw + 0.29)}]
+    set ps [expr {$ns * 2 * ($fw + 0.29)}]
     foreach v {ad as pd ps} { set $v [format %.4g [set $v]] }
+    append out "C {sky130_fd_pr/$type.sym} $x $y 0 0 {name=$name L=$l W=$w nf=$nf mult=1 ad=$ad as=$as pd=$pd ps=$ps nrd=0 nrs=0 sa=0 sb=0 sd=0 model=$type spiceprefix=X}\n"
+    if {[string match p* $type]} {
+        lab [expr {$x+20}] [expr {$y-30}] $s; lab [expr {$x+20}] [expr {$y+30}] $d
+    } else {
+        lab [expr {$x+20}] [expr {$y-30}] $d; lab [expr {$x+20}] [expr {$y+30}] $s
+    }
+    lab [expr {$x-20}] $y $g
+    lab [expr {$x+20}] $y $b
+    if {$why ne ""} {note [expr {$x+40}] [expr {$y-10}] $why}
+}
+
+# junction areas given directly, for devices whose diffusions are not drawn
+# as fetn assumes
+proc fetareas {type name x y d g s b w l nf ad as pd ps {why ""}} {
+    global out
     append out "C {sky130_fd_pr/$type.sym} $x $y 0 0 {name=$name L=$l W=$w nf=$nf mult=1 ad=$ad as=$as pd=$pd ps=$ps nrd=0 nrs=0 sa=0 sb=0 sd=0 model=$type spiceprefix=X}\n"
     if {[string match p* $type]} {
         lab [expr {$x+20}] [expr {$y-30}] $s; lab [expr {$x+20}] [expr {$y+30}] $d
