@@ -177,7 +177,7 @@ xcenab enab avss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
 cwenab enab avss 300f
 
 .tran 10p 100n
-.save v(clk) v(strb) v(ps) v(trk) v(trkb) v(hld) v(hldb) v(xclk.allb) i(vavdd) i(vsa)
+.save v(clk) v(strb) v(ps) v(trk) v(trkb) v(hld) v(hldb) v(xclk.allb) v(xclk.dl) i(vavdd) i(vsa)
 
 * ----------------------------------------------------------------------------
 * Measures, third period
@@ -197,6 +197,10 @@ cwenab enab avss 300f
 .meas tran hldb_fall  when v(hldb)='vdd/2'  fall=3
 .meas tran strb_10    when v(strb)='0.1*vdd' rise=3
 .meas tran strb_90    when v(strb)='0.9*vdd' rise=3
+.meas tran strb_fall  when v(strb)='vdd/2' fall=3
+.meas tran dl_rise    when v(xclk.dl)='vdd/2' rise=3
+.meas tran strobe_ns      param='(strb_fall-clk_rise)/1n'
+.meas tran latch_ns       param='(dl_rise-clk_rise)/1n'
 
 .meas tran track_start_ns param='(ps_rise-clk_rise)/1n'
 .meas tran decided_ns     param='(all_fall-clk_rise)/1n'

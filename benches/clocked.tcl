@@ -3,15 +3,14 @@
 # clocked.tcl   held gates, plates and fine signals with the real clocks
 # ============================================================================
 # One run of the converter on a staircase of DC inputs, read 0.1 ns before
-# each CLK edge, and one DC sweep of the folders at the same corner. Prints
-# alpha per slice, the coarse trip points, the plate residual at the sampling
-# instant, the input residual after full-scale steps and the shift of the
-# clocked fine signals against the DC sweep.
+# each CLK edge and as waveforms through the hold phase, and one DC sweep of
+# the folders at the same corner.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts sim.tcl]
 source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts clocked_analysis.tcl]
+source [file join $here .. scripts fold_dc.tcl]
 
 # ----------------------------------------------------------------------------
 # Staircase
@@ -19,7 +18,7 @@ source [file join $here .. scripts clocked_analysis.tcl]
 
 set period    10e-9
 set lsb_in    18.75e-3
-set warmup    {32 32 32}
+set warmup    {32 32 32 32 32 32 32 32 32 32 32 32}
 set spread    {}
 for {set k 0} {$k < 16} {incr k} { lappend spread [expr {2.3 + 4 * $k}] }
 set steps     {4 60 4 60}
@@ -52,6 +51,14 @@ foreach {p n} {A0 B0 MA1 MB1 A1 B1 MA3 MB3 A2 B2 MA5 MB5 A3 B3 MA7 MB7} {
     lappend nodes v(xadc.xcore.$p) v(xadc.xcore.$n)
 }
 
+set wave [list v(xadc.STRB) v(xadc.PS)]
+foreach {p n} {A0 B0 MA1 MB1 A1 B1 MA3 MB3 A2 B2 MA5 MB5 A3 B3 MA7 MB7} {
+    lappend wave v(xadc.xcore.$p) v(xadc.xcore.$n)
+}
+foreach f {0 1 2 3} {
+    for {set s 0} {$s < 10} {incr s} { lappend wave v(xadc.xcore.xf$f.xs$s.VS) }
+}
+
 set debug {}
 foreach name {F0 F1 F2 F3 F4 F5 F6 F7 C0 C1 C2 C3 C4 C5 C6 C7 C8} { lappend debug v(xadc.$name) }
 foreach name {D0 D1 D2 D3 D4 D5} { lappend debug v($name) }
@@ -65,10 +72,11 @@ set tran "
 vsp sp 0 PWL([staircase $positions $period $lsb_in 1])
 vsn sn 0 PWL([staircase $positions $period $lsb_in -1])
 ven ens 0 {dvdd}
-.save [join $nodes] v(xadc.PS) v(CLK) [join $debug]
+.save [join $nodes] [join $wave] v(CLK) [join $debug]
 .control
 set num_threads=1
 tran [expr {$period / 2}] $stop 0 100p
+wrdata wave.txt [join $wave]
 linearize [join $nodes] [join $debug]
 wrdata clocked.txt [join $nodes]
 wrdata outputs.txt [join $debug]
@@ -82,6 +90,23 @@ echo \"track_start_ns = \$&track_ns\"
 
 set dc [sim::fold_dc -4 68 0.25]
 
+# the ladder alone at DC, for the tap differences
+set tapnames {}
+for {set k 0} {$k < 40} {incr k} { lappend tapnames [format T%02d $k] }
+set ladder "
+.include \$ROOT/benches/lib/sources.spice
+vavdd AVDD 0 \{vdd\}
+vena ENA 0 \{vdd\}
+venab ENAB 0 0
+xref VREFP VREFN VCM 0 bench_refs
+xladder VREFP VREFN VCM [join $tapnames] ENA ENAB AVDD 0 biafad_ladder
+.control
+set num_threads=1
+op
+"
+foreach name $tapnames { append ladder "print v($name)\n" }
+append ladder ".endc\n"
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -90,10 +115,24 @@ if {[catch {
     set dir [sim::folder clocked]
     set log [sim::run $dir clocked $tran]
     sim::run $dir fold_dc $dc
+    set text [sim::run $dir ladder $ladder]
+    set taps {}
+    foreach name $tapnames {
+        if {![regexp -line "^v\\([string tolower $name]\\) = (\\S+)" $text -> value]} {
+            error "no DC value of $name"
+        }
+        lappend taps $value
+    }
     set track [dict get [sim::values $log] track_start_ns]
     set data [measure::read_wrdata [file join $dir clocked.txt] [llength $nodes]]
     set sweep [measure::read_wrdata [file join $dir fold_dc.txt] 8]
-    set figures [clocked::analyse $data $sweep $positions [llength $warmup] [llength $spread] $period $lsb_in 13.64e-3]
+    set figures [clocked::analyse $data $sweep $positions [llength $warmup] [llength $spread] $period $lsb_in [sim::lsbf] $taps]
+    dict for {name value} $figures { measure::print $name $value }
+    lassign [fold_dc::analyse $sweep] found errors slopes
+    set slope [clocked::median $slopes]
+    set waves [measure::read_wrdata [file join $dir wave.txt] [llength $wave]]
+    set first [llength $warmup]
+    set figures [clocked::waveforms $waves $period 0.1e-9 $first [expr {[llength $positions] - 2}] [sim::vdd] $slope]
     dict for {name value} $figures { measure::print $name $value }
     measure::print track_start_ns $track
 } message]} {

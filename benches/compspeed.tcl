@@ -17,7 +17,7 @@ source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts fold_dc.tcl]
 
 set period 10e-9
-set lsbf   13.64e-3
+set lsbf   [sim::lsbf]
 
 set dc [sim::fold_dc 28 44 0.05]
 

@@ -9,7 +9,11 @@
 .include ../spice/biafad_folder.spice
 .include lib/fold_dc_circuit.spice
 
-.param vdd=1.8 vcm=1.0 lsbf=13.64m
+.param vdd=1.8 vcm=1.1 lsbf=13.3m
+
+* The sweep converges at every point on Sparse and needs gmin stepping at
+* most points on KLU, which made it three times slower.
+.options sparse
 
 .control
 set num_threads=1

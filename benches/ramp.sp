@@ -9,8 +9,9 @@
 
 .control
 set num_threads=1
-tran 100p 1320.2n
+tran 100p 1490.2n
 wrdata ramp.txt v(D0) v(D1) v(D2) v(D3) v(D4) v(D5)
+wrdata ramp_delay.txt v(xadc.xclk.DL) v(xadc.xclk.DLYB)
 echo "sim_done = 1"
 .endc
 .end

@@ -9,8 +9,9 @@
 
 .control
 set num_threads=1
-tran 100p 1056.2n
+tran 100p 1192.2n
 wrdata ramp125.txt v(D0) v(D1) v(D2) v(D3) v(D4) v(D5)
+wrdata ramp125_delay.txt v(xadc.xclk.DL) v(xadc.xclk.DLYB)
 echo "sim_done = 1"
 .endc
 .end

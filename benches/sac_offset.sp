@@ -17,8 +17,15 @@ sac_offset: coarse StrongARM input-referred offset from a slow ramp
 * ----------------------------------------------------------------------------
 vavdd avdd 0 {vdd}
 vavss avss 0 0
-vclk  clksrc 0 pulse(0 {vdd} 10n 100p 100p 4.9n 10n)
-rclk  clksrc clk 100
+vdrv  drv  0 {vdd}
+
+* pulse, then the drive 4 and drive 16 inverters of the clock generator
+vclk  clksrc 0 pulse(0 {vdd} 9.9n 50p 50p 1.5n 10n)
+xp1   clkb clksrc drv drv   sky130_fd_pr__pfet_01v8 L=0.18 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn1   clkb clksrc avss avss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2   clk  clkb drv drv     sky130_fd_pr__pfet_01v8 L=0.18 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xn2   clk  clkb avss avss   sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cstrb clk avss 150f
 
 * ----------------------------------------------------------------------------
 * Floating coarse plates, 400 fF to a source and 100 fF to ground

@@ -15,11 +15,18 @@ sac_speed: coarse StrongARM strobe to valid Q for a 3 mV input
 * ----------------------------------------------------------------------------
 * Supplies and strobe
 * ----------------------------------------------------------------------------
-* five strobes, then CLK held low for the power-down current
+* Five strobes, each high for 1.5 ns as in the converter, then CLK stays low for
+* the power-down current. The pulse passes the drive 4 and drive 16 inverters of
+* the clock generator.
 vavdd avdd 0 {vdd}
 vavss avss 0 0
-vclk  clksrc 0 pwl(0 0 9.95n 0 10.05n {vdd} 14.95n {vdd} 15.05n 0 19.95n 0 20.05n {vdd} 24.95n {vdd} 25.05n 0 29.95n 0 30.05n {vdd} 34.95n {vdd} 35.05n 0 39.95n 0 40.05n {vdd} 44.95n {vdd} 45.05n 0 49.95n 0 50.05n {vdd} 54.95n {vdd} 55.05n 0)
-rclk  clksrc clk 100
+vdrv  drv  0 {vdd}
+vclk  clksrc 0 pulse(0 {vdd} 9.9n 50p 50p 1.5n 10n 5)
+xp1   clkb clksrc drv drv   sky130_fd_pr__pfet_01v8 L=0.18 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn1   clkb clksrc avss avss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2   clk  clkb drv drv     sky130_fd_pr__pfet_01v8 L=0.18 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xn2   clk  clkb avss avss   sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cstrb clk avss 150f
 
 * ----------------------------------------------------------------------------
 * Floating coarse plates, 400 fF to a source and 100 fF to ground
@@ -81,13 +88,13 @@ cdn  done avss 10f
 
 * common-mode kickback at the plates, from the settled input to the extremes
 .meas tran cm_before  find par('(v(inp)+v(inn))/2') at=19.9n
-.meas tran cm_lowest  min  par('(v(inp)+v(inn))/2') from=20n to=24n
-.meas tran cm_highest max  par('(v(inp)+v(inn))/2') from=20n to=24n
-.meas tran cm_after   find par('(v(inp)+v(inn))/2') at=24.9n
+.meas tran cm_lowest  min  par('(v(inp)+v(inn))/2') from=20n to=21.4n
+.meas tran cm_highest max  par('(v(inp)+v(inn))/2') from=20n to=21.4n
+.meas tran cm_after   find par('(v(inp)+v(inn))/2') at=21.4n
 .meas tran kick_down_mv param='(cm_before-cm_lowest)/1m'
 .meas tran kick_up_mv   param='(cm_highest-cm_before)/1m'
 .meas tran kick_held_mv param='(cm_after-cm_before)/1m'
-.meas tran dm_after   find par('v(inp)-v(inn)') at=24.9n
+.meas tran dm_after   find par('v(inp)-v(inn)') at=21.4n
 .meas tran kick_dm_mv param='(dm_after-step_pin)/1m'
 
 * supply current, strobing and with CLK held low

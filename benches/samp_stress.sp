@@ -12,11 +12,11 @@ samp_stress   sampler cells, largest terminal-to-terminal voltage over conversio
 * ----------------------------------------------------------------------------
 * One group: booster, ten plate switches in their own p-wells, their plates
 * ----------------------------------------------------------------------------
-.subckt tapload ref top ps avdd avss
-Rlad   ref    tap    1k
-* estimate, ladder node and wire
-Ctap   tap    avss   30f
-Xb     tap    gate   ps avdd avss biafad_boost
+.subckt tapload ref bref top ps avdd avss
+Rlad   ref    tap    300
+* tap decoupling
+Ctap   tap    avss   0.5p
+Xb     bref   gate   ps avdd avss biafad_boost
 * estimate, gate wire
 Cwire  gate   avss   15f
 XS1    tap    gate   p1  tap sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -61,8 +61,11 @@ Vinp   srcp   0      1.55
 Rinp   srcp   inp    25
 Vinn   srcn   0      0.85
 Rinn   srcn   inn    25
-Vhi    refhi  0      1.19
-Vlo    reflo  0      0.61
+* highest tap with its booster on VCM, lowest tap with its booster on VREFN
+Vhi    refhi  0      1.37
+Vbhi   brefhi 0      1.1
+Vlo    reflo  0      0.83
+Vblo   breflo 0      0.8
 
 * ----------------------------------------------------------------------------
 * Clocks: three conversions, 30 ns of power-down parked in hold, two more
@@ -96,8 +99,8 @@ Xswn   inn    topn   trk avdd avss biafad_bootsw
 XCtp   topp   avss   sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
 XCtn   topn   avss   sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1 m=1
 Xhold  topp   topn   hld hldb avdd avss biafad_hold
-Xhi    refhi  topp   ps avdd avss tapload
-Xlo    reflo  topn   ps avdd avss tapload
+Xhi    refhi  brefhi topp   ps avdd avss tapload
+Xlo    reflo  breflo topn   ps avdd avss tapload
 
 * top plates start at the hold common mode, as after a conversion
 .ic v(topp)=1.2 v(topn)=1.2
@@ -137,8 +140,8 @@ Bxswn_moff  s_xswn_moff 0 V=max(max(abs(v(xswn.mid)-v(xswn.trkb)), abs(v(xswn.mi
 Bxswn_mkeep s_xswn_mkeep 0 V=max(max(abs(v(xswn.mid)-v(xswn.trkb)), abs(v(xswn.mid)-v(avdd))), abs(v(xswn.trkb)-v(avdd)))
 Bxswn_mtkn  s_xswn_mtkn 0 V=max(max(abs(v(xswn.trkb)-v(trk)), abs(v(xswn.trkb)-v(0))), abs(v(trk)-v(0)))
 Bxswn_mtkp  s_xswn_mtkp 0 V=max(max(abs(v(xswn.trkb)-v(trk)), abs(v(xswn.trkb)-v(avdd))), abs(v(trk)-v(avdd)))
-Bxhi_xb_mbtn s_xhi_xb_mbtn 0 V=max(max(abs(v(xhi.tap)-v(xhi.xb.psn)), abs(v(xhi.tap)-v(xhi.xb.bot))), abs(v(xhi.xb.psn)-v(xhi.xb.bot)))
-Bxhi_xb_mbtp s_xhi_xb_mbtp 0 V=max(max(max(max(max(abs(v(xhi.tap)-v(xhi.xb.tgp)), abs(v(xhi.tap)-v(xhi.xb.bot))), abs(v(xhi.tap)-v(avdd))), abs(v(xhi.xb.tgp)-v(xhi.xb.bot))), abs(v(xhi.xb.tgp)-v(avdd))), abs(v(xhi.xb.bot)-v(avdd)))
+Bxhi_xb_mbtn s_xhi_xb_mbtn 0 V=max(max(abs(v(brefhi)-v(xhi.xb.psn)), abs(v(brefhi)-v(xhi.xb.bot))), abs(v(xhi.xb.psn)-v(xhi.xb.bot)))
+Bxhi_xb_mbtp s_xhi_xb_mbtp 0 V=max(max(max(max(max(abs(v(brefhi)-v(xhi.xb.tgp)), abs(v(brefhi)-v(xhi.xb.bot))), abs(v(brefhi)-v(avdd))), abs(v(xhi.xb.tgp)-v(xhi.xb.bot))), abs(v(xhi.xb.tgp)-v(avdd))), abs(v(xhi.xb.bot)-v(avdd)))
 Bxhi_xb_mbot s_xhi_xb_mbot 0 V=max(max(abs(v(xhi.xb.bot)-v(xhi.xb.psd)), abs(v(xhi.xb.bot)-v(0))), abs(v(xhi.xb.psd)-v(0)))
 Bxhi_xb_mchg s_xhi_xb_mchg 0 V=max(max(abs(v(avdd)-v(xhi.gate)), abs(v(avdd)-v(xhi.xb.top))), abs(v(xhi.gate)-v(xhi.xb.top)))
 Bxhi_xb_mtop s_xhi_xb_mtop 0 V=max(max(abs(v(xhi.gate)-v(xhi.xb.x)), abs(v(xhi.gate)-v(xhi.xb.top))), abs(v(xhi.xb.x)-v(xhi.xb.top)))
@@ -158,8 +161,8 @@ Bxhi_xb_mna1 s_xhi_xb_mna1 0 V=max(max(max(max(max(abs(v(xhi.xb.tgp)-v(xhi.xb.ps
 Bxhi_xb_mna2 s_xhi_xb_mna2 0 V=max(max(abs(v(xhi.xb.na)-v(ps)), abs(v(xhi.xb.na)-v(0))), abs(v(ps)-v(0)))
 Bxhi_xb_mna3 s_xhi_xb_mna3 0 V=max(max(abs(v(xhi.xb.tgp)-v(ps)), abs(v(xhi.xb.tgp)-v(avdd))), abs(v(ps)-v(avdd)))
 Bxhi_xb_mna4 s_xhi_xb_mna4 0 V=max(max(abs(v(xhi.xb.tgp)-v(xhi.xb.psn)), abs(v(xhi.xb.tgp)-v(avdd))), abs(v(xhi.xb.psn)-v(avdd)))
-Bxlo_xb_mbtn s_xlo_xb_mbtn 0 V=max(max(abs(v(xlo.tap)-v(xlo.xb.psn)), abs(v(xlo.tap)-v(xlo.xb.bot))), abs(v(xlo.xb.psn)-v(xlo.xb.bot)))
-Bxlo_xb_mbtp s_xlo_xb_mbtp 0 V=max(max(max(max(max(abs(v(xlo.tap)-v(xlo.xb.tgp)), abs(v(xlo.tap)-v(xlo.xb.bot))), abs(v(xlo.tap)-v(avdd))), abs(v(xlo.xb.tgp)-v(xlo.xb.bot))), abs(v(xlo.xb.tgp)-v(avdd))), abs(v(xlo.xb.bot)-v(avdd)))
+Bxlo_xb_mbtn s_xlo_xb_mbtn 0 V=max(max(abs(v(breflo)-v(xlo.xb.psn)), abs(v(breflo)-v(xlo.xb.bot))), abs(v(xlo.xb.psn)-v(xlo.xb.bot)))
+Bxlo_xb_mbtp s_xlo_xb_mbtp 0 V=max(max(max(max(max(abs(v(breflo)-v(xlo.xb.tgp)), abs(v(breflo)-v(xlo.xb.bot))), abs(v(breflo)-v(avdd))), abs(v(xlo.xb.tgp)-v(xlo.xb.bot))), abs(v(xlo.xb.tgp)-v(avdd))), abs(v(xlo.xb.bot)-v(avdd)))
 Bxlo_xb_mbot s_xlo_xb_mbot 0 V=max(max(abs(v(xlo.xb.bot)-v(xlo.xb.psd)), abs(v(xlo.xb.bot)-v(0))), abs(v(xlo.xb.psd)-v(0)))
 Bxlo_xb_mchg s_xlo_xb_mchg 0 V=max(max(abs(v(avdd)-v(xlo.gate)), abs(v(avdd)-v(xlo.xb.top))), abs(v(xlo.gate)-v(xlo.xb.top)))
 Bxlo_xb_mtop s_xlo_xb_mtop 0 V=max(max(abs(v(xlo.gate)-v(xlo.xb.x)), abs(v(xlo.gate)-v(xlo.xb.top))), abs(v(xlo.xb.x)-v(xlo.xb.top)))

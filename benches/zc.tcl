@@ -14,7 +14,7 @@ source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts fold_dc.tcl]
 source [file join $here .. scripts zc_analysis.tcl]
 
-set dc [sim::fold_dc -4 68 0.25]
+set dc [sim::fold_dc -4 68 0.5]
 
 # eight comparators on one slow ramp, up then down, from the fine-node
 # impedance; the mean of the two trip points cancels the strobe delay

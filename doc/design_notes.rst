@@ -2,9 +2,12 @@
 BIAFAD design notes
 =======================
 
-Each note records a design failure met while the first cut was built, with
+Each note records a design failure met while the converter was built, with
 its cause and the fix. The runs named are ``signoff sim signoff/biafad.toml
-BENCH --corner tt`` on the design of the time.
+BENCH --corner tt`` on the design of the time, or, where a note says so, a
+staircase run of the whole converter with every node saved (the ``clocked``
+deck with ``.save all``), which is not part of the project. Notes 1 to 6
+describe the first cut; notes 7 onwards its repairs.
 
 1. Boosters pulled the ladder taps
 ==================================
@@ -93,3 +96,89 @@ held gates themselves agree with the input to within 0.5 LSB. On the
 (codes 3 and 60 at 0.62 V beyond the ends), and the ``ramp`` run misses codes
 at both ends. The cause is not found yet; the settling of the pair source and
 drain nodes after the common-mode kick of note 2 is the first suspect.
+
+7. Comparators reset at the sampling instant
+============================================
+
+The first cut strobed the 17 comparators with CLK itself, so every StrongARM
+reset at the CLK fall, the sampling instant. In a staircase run at typical
+the fine-node common mode rose from 0.95 V to 1.75 V within 0.4 ns of the
+CLK fall and was still 1.29 V at the next strobe, and every fine signal
+carried a differential step of 10 to 20 mV through the hold phase. This was
+the lag of note 6 and the kick that note 2 could not find.
+
+The strobe now ends at a decided latch, set once all 17 comparators have
+decided and cleared while CLK is low, so every comparator resets in
+tracking while the folder outputs are shorted. Tracking starts at the latch
+or at the maximum delay, whichever comes first, and a comparator still
+undecided at the maximum delay keeps its strobe. The ``clocked`` run counts
+one strobe and one track start in every period.
+
+8. Floating tail of the fine comparator
+=======================================
+
+With the reset moved into tracking, the fine signals still drifted by
+about 5 mV through the hold phase in a staircase run with the comparators
+held in reset, and settled within 2.5 ns with the comparators removed. The
+StrongARM's tail node floated in reset and followed its inputs through
+subthreshold current. The tail is now pulled to AVDD in reset, which leaves
+the input pair off with no internal node that the inputs see moving. The
+pair grew to W 80, L 0.5, with a tail switch of W 24, so that a 2.5 mV input
+is decided in 0.41 to 0.67 ns at typical (block bench ``sa_speed``).
+
+9. Floating top plates dragged the pair sources
+===============================================
+
+In hold the joined top plates and the 80 pair gates float, and the 40 pair
+sources pull them through the gate-source capacitance as they settle. In a
+staircase run at typical the sources of the steered pairs took about 3 ns to
+settle, against 1.5 ns when the top plates were tied to 1.2 V by an ideal
+switch in a diagnostic run. The first cut's anchor, a resistive divider
+across the input pins, is replaced by a 16.6 pF capacitor that joins the top
+plates in hold through two 45 ohm switches and floats in tracking. It
+settles to the hold common mode and holds it while the sources move,
+without drawing current from the input pins.
+
+10. Ladder taps kicked by the plate switches
+============================================
+
+With 500 ohm units and no decoupling, the plate-switch gates coupled up to
+0.5 V into the taps at every sampling instant and every track start, and
+pair tap differences drifted by up to 0.4 LSB over ten conversions in a
+staircase run at typical. The string now has 100 ohm units (136 uA from the
+references), every tap carries 0.5 pF of MIM decoupling, the centre is tied
+straight to VCM without a switch, and the ends have power-down switches of
+8 ohm. The pair tap differences then held within 0.04 LSB of each other over
+the run.
+
+11. Tails out of saturation
+===========================
+
+The tail transistors (W 4, L 2, 0.45 V of overdrive) need their source node
+above 0.54 V at ss_cold and above about 0.5 V at typical, while a balanced
+pair's source sits near 0.45 V in hold. In a staircase run at typical the
+tail currents of the folder slices fell by up to 10 % in hold, each by a
+different amount. The tails are now W 10, L 1, saturated down to 0.45 V at
+ss_cold.
+
+12. Input switch charge at the hold start
+=========================================
+
+As the bootstrapped input switch opens, its channel and gate-overlap charge
+lowers each top plate by about 90 mV, and the hold switch and the common-mode
+switches take some more as they close. The hold common mode settled 0.14 V
+below the input's in the ``clocked`` run at typical, so every pair gate
+steps down by about 0.1 V at the hold start. A copy of the input switch as
+the hold switch made it worse, because its bootstrap draws its charge from
+the floating top plate. Two 140 fF capacitors from the top plates to HLD now
+return part of the charge (0.035 V), and the rest is carried in the hold
+budget as a common-mode step.
+
+13. Booster leakage in power-down
+=================================
+
+In the ``pd`` run at ff_hot the clock block drew 3.96 uA, almost all in the
+ten plate boosters, whose gate-drive PMOS devices (L 0.15) sit with the full
+supply across them. A diagnostic operating point showed 0.42 uA in one
+booster. The three PMOS devices that are off in power-down are now HVT,
+which leaves 30 nA in each booster.

@@ -133,3 +133,115 @@ converter as built, except that of S1, which is still open. The last column name
        Budgeting the input and plate resistances in series, and a track
        start that does not follow the decisions, are the fixes to be made.
      - ``clocked`` at every corner (row ``s1_residual``, open).
+
+2. Review of the first cut and of the revised plan
+==================================================
+
+The first converter was read as netlists and waveforms, and the revised plan
+once more by a reviewer who had no part in it. The table below gives each
+finding, its fix in the converter as now built, and the row that covers it
+at every corner. Rows named in lower case are in ``signoff/biafad.toml``;
+``every_code``, ``function_typical``, ``function_corners``, ``pd_current`` and
+``power`` are the locked rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R13
+     - The comparators reset at the CLK fall, the sampling instant, and
+       their internal nodes kick the fine nodes by 0.6 V through the hold
+       phase.
+     - every_code, function rows
+     - The strobe ends at a decided latch, so every comparator resets in
+       tracking while the folder outputs are shorted (design notes, 7). The
+       fine comparator's tail is pulled to AVDD in reset, so no node inside
+       it moves in hold (design notes, 8).
+     - ``clocked`` prints the fine-node common-mode excursion over the last
+       3.3 ns of hold (row ``r13_hold_cm``).
+   * - R14
+     - The fine nodes settle with about 3 ns against 0.8 ns, and the bias
+       lines move every cycle.
+     - every_code, r7_shift
+     - Interpolator strings of two folder loads, which settle the fine
+       network in about 0.65 ns with the comparator inputs (84 fF each in
+       reset), and tails that stay saturated in hold (design notes, 11).
+     - ``clocked`` prints the fine signals' motion over the last ns before
+       the strobe; the shift against the DC sweep sums it (row ``r7_shift``).
+   * - R15
+     - The interpolator strings load the folders and cost slope.
+     - zc_sigma
+     - Strings of two folder loads instead of one; four loads gave more
+       slope but settled with about 1.2 ns, which R14 cannot afford.
+     - ``fold_dc`` (row ``r5_slope``); ``zc``.
+   * - R16
+     - The sources of steered pairs move by up to 0.25 V at the hold start
+       and slew at the tail current.
+     - every_code, function rows
+     - The hold common-mode capacitor keeps the gates from following the
+       sources (design notes, 9), the tails stay saturated down to 0.45 V,
+       and VCM is raised to 1.1 V for tail headroom.
+     - ``clocked`` prints the latest time at which a source comes within
+       2 mV of its hold level (row ``r16_source``).
+   * - R17, R20, R25
+     - The ladder is an RC line spanning several conversions; the plates
+       pull it every cycle, and the ramp starts before it settles.
+     - every_code, r6_plate
+     - A 100 ohm string with 0.5 pF on every tap, symmetric about a centre
+       tied straight to VCM (design notes, 10). The ramp starts after 20
+       conversions.
+     - ``clocked`` prints each pair's plate difference against its taps
+       (row ``r6_plate``), each pair's tap difference against the ladder's
+       DC value (row ``r25_taps``) and the taps' common-mode drift over the
+       last ten conversions (row ``r17_tap_drift``).
+   * - R18, R24
+     - The held difference carries the previous sample through the input
+       time constant; a switch fast enough costs power.
+     - every_code, SNDR, power
+     - Input switch of W 160 with a 5 pF bootstrap capacitor (6.6 ohm and
+       0.57 ns at ss_hot on its block bench), coarse capacitors of 150 fF.
+       The residual of a step is a memory of the previous sample, not a
+       gain, so the ladder span follows the lowest alpha alone.
+     - ``clocked`` (row ``s1_residual``); ``power`` prints the switches'
+       share (row ``r24_switch_power``).
+   * - R19
+     - The common-mode anchor is a resistive divider across the input pins.
+     - SNDR, input load
+     - The divider is gone; the hold common-mode capacitor draws no current
+       from the input pins.
+     - ``power`` prints the input-pin current in hold (row
+       ``r19_input_hold``).
+   * - R21
+     - Power-down draws 5.5 uA at ff_hot.
+     - pd_current
+     - HVT devices in the boosters, L 0.18 PMOS devices in the input
+       switches (design notes, 13).
+     - ``pd`` at ff_hot prints each block's share (``pd_current``).
+   * - R22
+     - A strobe that ends when all have decided clears its own cause and
+       strobes again.
+     - power, every_code
+     - The decided latch is cleared only by CLK low.
+     - ``clocked`` counts strobes and track starts in every period (rows
+       ``r22_strobes``, ``r22_tracks``).
+   * - R23
+     - A reset at the maximum delay would drop an undecided comparator's
+       decision.
+     - every_code at slow corners
+     - The maximum delay starts tracking and leaves the strobe alone; an
+       undecided comparator keeps evaluating until it decides or CLK falls.
+     - ``ramp`` prints how many periods the maximum delay ended
+       (``maxdelay_periods``); ``compspeed`` (``comp_resolve``).
+   * - R26
+     - The input switch's charge lowers the hold common mode below the
+       input's.
+     - R16, R17
+     - Two 140 fF capacitors from the top plates to HLD return part of it;
+       the remaining step is carried in the hold budget (design notes, 12).
+     - ``clocked`` prints the hold common mode against the input's
+       (``hold_cm_offset_mv``); ``r16_source`` carries the step.

@@ -65,7 +65,9 @@ proc clocked::fit {vs ys} {
     return [list [expr {($sy - $b * $sv) / $n}] $b]
 }
 
-proc clocked::analyse {data sweep positions warm spread period lsb_in lsbf} {
+# taps: the 40 DC tap voltages of the ladder alone, or {} to skip the
+# comparison of the tap differences with them
+proc clocked::analyse {data sweep positions warm spread period lsb_in lsbf {taps {}}} {
     set samples [llength $positions]
     if {[llength [lindex $data 0]] < 2 * $samples} {
         error "clocked: [llength [lindex $data 0]] rows for $samples samples"
@@ -106,31 +108,63 @@ proc clocked::analyse {data sweep positions warm spread period lsb_in lsbf} {
         if {abs($error) > abs($worst_trip)} { set worst_trip $error }
     }
 
-    # plate residual at the end of tracking, every plate, every sample
+    # plate residual at the end of tracking, as each pair's difference
     set plate 0.0
+    set pairs {}
+    set i 0
+    foreach f {0 1 2 3} {
+        for {set s 0} {$s < 10} {incr s} {
+            lappend pairs [column slice $i] [slice_taps $f $s]
+            incr i
+        }
+    }
+    for {set c 0} {$c < 9} {incr c} { lappend pairs [column coarse $c] [coarse_taps $c] }
     for {set n $warm} {$n < $samples} {incr n} {
         set row [expr {2 * $n + 1}]
-        set i 0
-        foreach f {0 1 2 3} {
-            for {set s 0} {$s < 10} {incr s} {
-                lassign [slice_taps $f $s] kp kn
-                set col [column slice $i]
-                foreach {gcol k} [list $col $kp [expr {$col + 1}] $kn] {
-                    set r [expr {abs([value $data $gcol $row] - [value $data [column tap $k] $row])}]
-                    if {$r > $plate} { set plate $r }
-                }
-                incr i
-            }
+        foreach {col pair} $pairs {
+            lassign $pair kp kn
+            set wanted [expr {[value $data [column tap $kp] $row] - [value $data [column tap $kn] $row]}]
+            set r [expr {abs([diff $data $col $row] - $wanted)}]
+            if {$r > $plate} { set plate $r }
         }
-        for {set c 0} {$c < 9} {incr c} {
-            lassign [coarse_taps $c] kp kn
-            set col [column coarse $c]
-            foreach {gcol k} [list $col $kp [expr {$col + 1}] $kn] {
-                set r [expr {abs([value $data $gcol $row] - [value $data [column tap $k] $row])}]
-                if {$r > $plate} { set plate $r }
+    }
+
+    # pair tap differences at the sampling instant against their DC values
+    set tap_error 0.0
+    if {[llength $taps]} {
+        if {[llength $taps] != 40} { error "clocked: 40 DC taps needed, got [llength $taps]" }
+        for {set n $warm} {$n < $samples} {incr n} {
+            set row [expr {2 * $n + 1}]
+            foreach {col pair} $pairs {
+                lassign $pair kp kn
+                set now [expr {[value $data [column tap $kp] $row] - [value $data [column tap $kn] $row]}]
+                set r [expr {abs($now - ([lindex $taps $kp] - [lindex $taps $kn]))}]
+                if {$r > $tap_error} { set tap_error $r }
             }
         }
     }
+
+    # taps' common mode at the sampling instant over the last ten samples
+    set drift 0.0
+    for {set k 20} {$k < 40} {incr k} {
+        set modes {}
+        for {set n [expr {$samples - 10}]} {$n < $samples} {incr n} {
+            set row [expr {2 * $n + 1}]
+            lappend modes [expr {([value $data [column tap $k] $row] + [value $data [column tap [expr {39 - $k}]] $row]) / 2}]
+        }
+        set range [expr {[tcl::mathfunc::max {*}$modes] - [tcl::mathfunc::min {*}$modes]}]
+        if {$range > $drift} { set drift $range }
+    }
+
+    # hold common mode of the top plates against the input's
+    set offsets {}
+    for {set n $warm} {$n < $samples} {incr n} {
+        set row [expr {2 * $n + 2}]
+        set top [expr {([value $data [column topp] $row] + [value $data [column topn] $row]) / 2}]
+        set input [expr {([value $data [column sp] $row] + [value $data [column sn] $row]) / 2}]
+        lappend offsets [expr {$top - $input}]
+    }
+    set hold_cm [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
 
     # input residual after the full-scale steps
     set input 0.0
@@ -182,7 +216,108 @@ proc clocked::analyse {data sweep positions warm spread period lsb_in lsbf} {
         coarse_alpha_max   [tcl::mathfunc::max {*}$coarse_alphas] \
         coarse_worst_lsb   [expr {abs($worst_trip)}] \
         plate_residual_lsb [expr {$plate / $lsb_f}] \
+        tap_cm_drift_mv    [expr {1e3 * $drift}] \
+        tap_difference_lsb [expr {$tap_error / $lsb_f}] \
+        hold_cm_offset_mv  [expr {1e3 * $hold_cm}] \
         input_residual_lsb [expr {$input / $lsb_in}] \
         shift_lsb          [expr {abs($shift)}] \
         shifts_compared    $compared]
+}
+
+# ----------------------------------------------------------------------------
+# Waveforms of the hold phase
+# ----------------------------------------------------------------------------
+# wave columns: time, STRB, PS, the 16 fine nodes in fine-signal order, the
+# 40 slice source nodes. CLK rises at n period + delay. The figures cover
+# samples first to last: strobes and track starts in a period, the fine
+# nodes' common-mode excursion over the last part of the hold, the fine
+# signals' motion over the last ns before the strobe near their crossings
+# (in LSB through slope, V per LSB), and the time after the CLK fall at
+# which the last source node comes within band of its value at the strobe.
+
+proc clocked::edges {times values level from to} {
+    set count 0
+    set i [index $times $from]
+    set last [lindex $values $i]
+    for {incr i} {$i < [llength $times] && [lindex $times $i] <= $to} {incr i} {
+        set v [lindex $values $i]
+        if {$last < $level && $v >= $level} { incr count }
+        set last $v
+    }
+    return $count
+}
+
+# first row at or after t
+proc clocked::index {times t} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$t > [lindex $times $high]} { error "clocked: $t lies beyond the data" }
+    while {$low < $high} {
+        set mid [expr {($low + $high) / 2}]
+        if {[lindex $times $mid] < $t} { set low [expr {$mid + 1}] } else { set high $mid }
+    }
+    return $low
+}
+
+proc clocked::waveforms {wave period delay first last vdd slope {band 2e-3} {quiet 1.5e-9}} {
+    set times [lindex $wave 0]
+    if {[llength $wave] != 59} {
+        error "clocked: waveforms need 59 columns, got [llength $wave]"
+    }
+    if {$slope <= 0} { error "clocked: slope must be positive" }
+    set half [expr {$vdd / 2.0}]
+    set strobes 0
+    set tracks 0
+    set excursion 0.0
+    set motion 0.0
+    set settle 0.0
+    for {set n $first} {$n <= $last} {incr n} {
+        set rise [expr {$n * $period + $delay}]
+        set fall [expr {$rise + $period / 2}]
+        set strobe [expr {$rise + $period}]
+        set from [expr {$rise - 0.2e-9}]
+        set to [expr {$strobe - 0.2e-9}]
+        set count [edges $times [lindex $wave 1] $half $from $to]
+        if {$count > $strobes} { set strobes $count }
+        set count [edges $times [lindex $wave 2] $half $from $to]
+        if {$count > $tracks} { set tracks $count }
+
+        set end [expr {$strobe - 0.05e-9}]
+        set i0 [index $times [expr {$fall + $quiet}]]
+        set i1 [index $times $end]
+        if {[lindex $times $i1] > $end} { incr i1 -1 }
+        for {set j 0} {$j < 8} {incr j} {
+            set p [lindex $wave [expr {3 + 2 * $j}]]
+            set m [lindex $wave [expr {4 + 2 * $j}]]
+            set mode [expr {([measure::at $times $p $end] + [measure::at $times $m $end]) / 2}]
+            for {set i $i0} {$i <= $i1} {incr i} {
+                set e [expr {abs(([lindex $p $i] + [lindex $m $i]) / 2 - $mode)}]
+                if {$e > $excursion} { set excursion $e }
+            }
+            set now [expr {[measure::at $times $p $end] - [measure::at $times $m $end]}]
+            if {abs($now) > 2 * $slope} continue
+            set before [expr {[measure::at $times $p [expr {$end - 1e-9}]] - [measure::at $times $m [expr {$end - 1e-9}]]}]
+            set e [expr {abs($now - $before) / $slope}]
+            if {$e > $motion} { set motion $e }
+        }
+
+        set i0 [index $times $fall]
+        for {set s 0} {$s < 40} {incr s} {
+            set vs [lindex $wave [expr {19 + $s}]]
+            set final [measure::at $times $vs $end]
+            for {set i $i1} {$i >= $i0} {incr i -1} {
+                if {abs([lindex $vs $i] - $final) > $band} break
+            }
+            if {$i >= $i0} {
+                set t [expr {[lindex $times [expr {$i + 1}]] - $fall}]
+                if {$t > $settle} { set settle $t }
+            }
+        }
+    }
+    return [dict create \
+        strobes_per_period      $strobes \
+        track_starts_per_period $tracks \
+        fine_cm_excursion_mv    [expr {1e3 * $excursion}] \
+        fine_motion_lsb         $motion \
+        source_settle_ns        [expr {1e9 * $settle}]]
 }

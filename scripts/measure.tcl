@@ -16,8 +16,7 @@ proc measure::read_wrdata {path count} {
     set in [open $path]
     set text [read $in]
     close $in
-    set columns {}
-    for {set i 0} {$i <= $count} {incr i} { lappend columns {} }
+    for {set i 0} {$i <= $count} {incr i} { set column($i) {} }
     set rows 0
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -31,15 +30,17 @@ proc measure::read_wrdata {path count} {
                 error "measure: $path: not a number '$word'"
             }
         }
-        lset columns 0 [concat [lindex $columns 0] [lindex $words 0]]
+        lappend column(0) [lindex $words 0]
         for {set i 1} {$i <= $count} {incr i} {
-            lset columns $i [concat [lindex $columns $i] [lindex $words [expr {2 * $i - 1}]]]
+            lappend column($i) [lindex $words [expr {2 * $i - 1}]]
         }
         incr rows
     }
     if {$rows < 2} {
         error "measure: $path holds fewer than two rows"
     }
+    set columns {}
+    for {set i 0} {$i <= $count} {incr i} { lappend columns $column($i) }
     return $columns
 }
 

@@ -37,6 +37,10 @@ proc sim::header {} {
 
 proc sim::vdd {} { return [setting VDD 1.8] }
 
+# ladder step at the pair gates: 0.6 V over 39 units, two ends of 2.75
+# units, the power-down switches and the bench references' 10 ohm
+proc sim::lsbf {} { return 13.3e-3 }
+
 # run one deck in its own file; any error line of ngspice fails the bench,
 # and so does a failed measure unless the caller reads failures itself
 proc sim::run {dir name body {may_fail 0}} {
@@ -86,7 +90,8 @@ proc sim::fold_dc {from to step} {
 .include \$ROOT/benches/lib/sources.spice
 .include \$ROOT/spice/biafad_folder.spice
 .include \$ROOT/benches/lib/fold_dc_circuit.spice
-.param vcm=1.0 lsbf=13.64m
+.param vcm=1.1 lsbf=[lsbf]
+.options sparse
 .control
 set num_threads=1
 dc vsweep $from $to $step

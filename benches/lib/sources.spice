@@ -12,7 +12,7 @@ xmo IBIAS nref AVDD AVDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd
 
 * references: ladder ends and VCM, 10 ohm with 100 pF off-chip decoupling
 .subckt bench_refs VREFP VREFN VCM AVSS
-.param vcm_ref=1.0 span_ref=0.6
+.param vcm_ref=1.1 span_ref=0.6
 vp np AVSS {vcm_ref + span_ref/2}
 vn nn AVSS {vcm_ref - span_ref/2}
 vc nc AVSS {vcm_ref}
