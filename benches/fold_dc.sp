@@ -11,8 +11,9 @@
 
 .param vdd=1.8 vcm=1.1 lsbf=13.3m
 
-* The sweep converges at every point on Sparse and needs gmin stepping at
-* most points on KLU, which made it three times slower.
+* Newton from the previous point fails at most points (the steered pairs sit
+* in deep triode), so ngspice steps gmin at each; Sparse ran three times
+* faster than KLU in an earlier run.
 .options sparse
 
 .control

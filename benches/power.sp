@@ -54,11 +54,15 @@ echo "switch_mw = $&switch"
 * ----------------------------------------------------------------------------
 * Input-pin current in hold
 * ----------------------------------------------------------------------------
+* The part in phase with the input's sign: a conductance from the pin to the
+* input's centre or to the other pin shows in full, while the displacement
+* current of the open switch (in quadrature) cancels over the three periods.
 let hold = v(xadc.HLD) gt v(AVDD_SWITCH) / 2
-let ihold = abs(i(vsp)) * hold
+let side = (v(sp) gt 1.2) - (v(sp) lt 1.2)
+let ihold = i(vsp) * side * hold
 meas tran ihold_a  avg ihold from=50n to=250n
 meas tran hold_part avg hold from=50n to=250n
-let input_hold = ihold_a / hold_part * 1e6
+let input_hold = abs(ihold_a / hold_part) * 1e6
 echo "input_hold_ua = $&input_hold"
 .endc
 .end

@@ -14,12 +14,13 @@ source [file join $here .. scripts measure.tcl]
 source [file join $here .. scripts fold_dc.tcl]
 source [file join $here .. scripts zc_analysis.tcl]
 
-set dc [sim::fold_dc -4 68 0.5]
+set dc [sim::fold_dc -4 68 1.0]
 
 # eight comparators on one slow ramp, up then down, from the fine-node
-# impedance; the mean of the two trip points cancels the strobe delay
+# impedance; the mean of the two trip points cancels the strobe delay and
+# the 0.3 mV step between strobes
 set offsets "
-.param vspan=4m tramp=540n
+.param vspan=4m tramp=270n
 .param vcmf=\{vdd - 0.55\}
 vavdd AVDD 0 \{vdd\}
 vclk clks 0 PULSE(0 \{vdd\} 10n 100p 100p 4.9n 10n)
@@ -32,9 +33,9 @@ for {set j 0} {$j < 8} {incr j} {
     append offsets "rp$j srcp inp$j 3.3k\nrn$j srcn inn$j 3.3k\ncp$j inp$j 0 150f\ncn$j inn$j 0 150f\n"
     append offsets "xc$j inp$j inn$j CLK q$j qb$j done$j AVDD 0 biafad_sa\n"
     append offsets "meas tran up$j find v(diff) when v(q$j)='vdd/2' rise=1 from=15n\n"
-    append offsets "meas tran down$j find v(diff) when v(q$j)='vdd/2' fall=1 from=552n\n"
+    append offsets "meas tran down$j find v(diff) when v(q$j)='vdd/2' fall=1 from=282n\n"
 }
-append offsets ".control\nset num_threads=1\ntran 50p 1092n 0 20p\n.endc\n"
+append offsets ".control\nset num_threads=1\ntran 50p 552n 0 100p\n.endc\n"
 set offsets [string map {"meas tran" ".meas tran"} $offsets]
 
 if {[catch {

@@ -147,8 +147,8 @@ With 500 ohm units and no decoupling, the plate-switch gates coupled up to
 pair tap differences drifted by up to 0.4 LSB over ten conversions in a
 staircase run at typical. The string now has 100 ohm units (136 uA from the
 references), every tap carries 0.5 pF of MIM decoupling, the centre is tied
-straight to VCM without a switch, and the ends have power-down switches of
-8 ohm. The pair tap differences then held within 0.04 LSB of each other over
+straight to VCM without a switch, and the ends have power-down switches
+(note 16). The pair tap differences then held within 0.04 LSB of each other over
 the run.
 
 11. Tails out of saturation
@@ -182,3 +182,66 @@ ten plate boosters, whose gate-drive PMOS devices (L 0.15) sit with the full
 supply across them. A diagnostic operating point showed 0.42 uA in one
 booster. The three PMOS devices that are off in power-down are now HVT,
 which leaves 30 nA in each booster.
+
+14. Interpolator strings against fine-node settling
+===================================================
+
+Strings of four folder loads (6.6 kohm a half) raised the least fine-signal
+slope from 4.6 to 7.0 mV per LSB in the ``fold_dc`` run at typical, but an AC
+run of the folders and interpolator with the comparators' 84 fF inputs gave
+a fine-node bandwidth of 238 MHz at a folder output and 171 MHz at a
+midpoint, and the fine signals of a staircase run still moved by about
+1 mV/ns at the strobe. Strings of two folder loads (3.3 kohm a half) are the
+compromise: the fine network settles with about 0.65 ns, and the slope is
+what ``fold_dc`` prints.
+
+15. Pair sources too low for the tails
+======================================
+
+A balanced pair's source sits one gate-source voltage (0.54 V at typical,
+more at ss_cold) below its gates' common mode, which in hold lies about
+0.05 V below VCM (note 12). With VCM at 1.0 V the sources of the steered
+pairs of a near-end sample settled at 0.39 V in the ``clocked`` run at
+typical, below what the tails need. VCM is now 1.1 V (VREFP 1.4 V, VREFN
+0.8 V). Boosters on VREFN alone then left the plates of the highest taps
+0.15 V above their taps at the sampling instant (``clocked`` run, plate
+residual of 11.6 LSB), so the upper seven groups still boost from VCM.
+
+16. Ladder end and bias input off at ss_cold
+============================================
+
+The ``fold_dc`` run at ss_cold found 19 of the 63 crossings, the lowest taps
+crowded together (T00 at 0.976 V instead of 0.84 V) and the supply current
+half of typical. An operating point showed two cut-off switches. The ladder's
+lower power-down switch (nfet_01v8, W 120) passes VREFN, 0.8 V, with its gate
+at 1.62 V; with body effect at -40 C it is below threshold and dropped 0.67 V
+at the ladder current. The IBIAS cut switch (nfet_01v8) passes the 0.8 V of
+the input diode and left IBIAS at 1.55 V; the local diode of the x10 stage
+(pfet W 20, L 1) needed 1.47 V, which left the x10 device in triode at
+0.15 V. The same two faults compressed the lower half of the range in the
+ss_cold ``ramp`` and ``clocked`` runs. The lower ladder switch is now an
+nfet_01v8_lvt, W 480 (23 ohm at ss_cold, 4 ohm at typical), matched by a pfet
+of W 480 at the top (13 and 11 ohm); the IBIAS cut is an nfet_01v8_lvt,
+W 8, L 0.5 (15 mV at ss_cold); the bias PMOS are three times wider. In
+power-down the two ladder switches have their gates 0.58 V or more beyond
+their sources, and the IBIAS switch, at L 0.5, leaks 0.3 nA at ff_hot
+(operating points of the single devices). The ``fold_dc`` run at ss_cold then found all 63
+crossings, worst error 0.02 LSB, least slope 12.4 mV per LSB.
+
+
+17. Plate-switch gates low at ss_cold (open)
+============================================
+
+After note 16, the ``clocked`` run at ss_cold still left the plates of the
+pairs on the highest taps up to 0.29 V from their taps at the sampling
+instant after full-scale steps, and 40 mV after 4 LSB steps (plate residual
+22.5 LSB). A diagnostic transient of the same deck showed the cause: the
+booster of the highest tap group charges its bottom plate from VCM through
+an LVT NMOS with its gate at AVDD (0.5 V of drive near VCM) and a PMOS of
+W 3, so the
+bottom plate reaches only 1.0 V and the gate 2.23 V by the end of a 3.3 ns
+tracking phase. A plate switch on a 1.36 V tap with its plate at 1.5 V then
+has about 0.1 V of overdrive. Wider pass devices alone lowered the gate in a
+single-booster run, so the booster's level shifter and its bottom-plate path
+are to be reworked together. The fix is not made yet; the rows it affects
+stand in the pending list.

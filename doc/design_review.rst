@@ -214,8 +214,9 @@ at every corner. Rows named in lower case are in ``signoff/biafad.toml``;
      - SNDR, input load
      - The divider is gone; the hold common-mode capacitor draws no current
        from the input pins.
-     - ``power`` prints the input-pin current in hold (row
-       ``r19_input_hold``).
+     - ``power`` prints the input-pin current in hold in phase with the
+       input, which a conductance at the pins would draw and the open
+       switch's capacitance does not (row ``r19_input_hold``).
    * - R21
      - Power-down draws 5.5 uA at ff_hot.
      - pd_current

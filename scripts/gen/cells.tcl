@@ -102,10 +102,10 @@ foreach {k net} $ports {
 }
 
 # ends
-fetn nfet_01v8 MPN -600 -200 VREFN ENA RN AVSS 120 0.15 12 "power-down switch, 8 ohm"
+fetn nfet_01v8_lvt MPN -600 -200 VREFN ENA RN AVSS 480 0.15 32 "power-down switch, 4 ohm, 23 at ss_cold"
 res REN -400 -100 RN T00 AVSS 5.73 3.62 "end, 2.75 units"
 res REP 1650 -100 T39 RP AVSS 5.73 3.62 "end, 2.75 units"
-fetn pfet_01v8 MPP 1800 -200 VREFP ENAB RP AVDD 240 0.15 24 "power-down switch, 8 ohm"
+fetn pfet_01v8 MPP 1800 -200 VREFP ENAB RP AVDD 480 0.15 48 "power-down switch, 11 ohm, 13 at ss_cold"
 
 # string, centre tied to VCM
 set x -200
@@ -137,20 +137,20 @@ set x -500
 foreach {k net} {iopin IBIAS opin VBN opin VCASC ipin ENA ipin ENAB iopin AVDD iopin AVSS} {
     pin $k $x -400 $net; incr x 60
 }
-fet nfet_01v8 MIN -500 -250 IBIAS ENA ND1 AVSS 2 0.15 "cuts IBIAS in power-down"
+fet nfet_01v8_lvt MIN -500 -250 IBIAS ENA ND1 AVSS 8 0.5 "cuts IBIAS; LVT passes 0.8 V at ss_cold"
 fet nfet_01v8 MD1 -500 -50 ND1 ND1 AVSS AVSS 4 2 "10 uA diode"
 fet nfet_01v8 MOFF1 -350 -50 ND1 ENAB AVSS AVSS 1 0.15
 fet nfet_01v8 MX10 -200 -50 NP1 ND1 AVSS AVSS 40 2 "x10, 100 uA"
-fet pfet_01v8 MP1 -200 -250 NP1 NP1 AVDD AVDD 20 1 "local diode, 100 uA"
+fetn pfet_01v8 MP1 -200 -250 NP1 NP1 AVDD AVDD 60 1 10 "local diode, 100 uA, 1.15 V at ss_cold"
 fet pfet_01v8 MOFF2 -50 -250 NP1 ENA AVDD AVDD 1 0.15
 # tail line
-fet pfet_01v8 MP2 100 -250 VBN NP1 AVDD AVDD 18 1 "90 uA, fast tail line"
+fetn pfet_01v8 MP2 100 -250 VBN NP1 AVDD AVDD 54 1 9 "90 uA, fast tail line"
 fetn nfet_01v8 MTR 100 -50 VBN VBN VTR AVSS 30 1 6 "three tails in parallel"
 res RDR 120 100 VTR VDR AVSS 1.41 7.5 "2 kohm, a third of RD"
 fet nfet_01v8 MPDR 100 250 VDR ENA AVSS AVSS 4 0.15
 fet nfet_01v8 MOFF3 250 -50 VBN ENAB AVSS AVSS 1 0.15
 # cascode line
-fet pfet_01v8 MP3 400 -250 VCASC NP1 AVDD AVDD 12 1 "60 uA, stiff cascode line"
+fetn pfet_01v8 MP3 400 -250 VCASC NP1 AVDD AVDD 36 1 6 "60 uA, stiff cascode line"
 fet nfet_01v8_lvt MCR 400 -50 VCASC VCASC VCR AVSS 7.2 0.15 "cascode density, 165 uA per 20 um"
 res RCR 420 100 VCR AVSS AVSS 0.35 11.8 "12.5 kohm, cascode sources near 0.75 V"
 fet nfet_01v8 MOFF4 550 -50 VCASC ENAB AVSS AVSS 1 0.15

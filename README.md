@@ -3,9 +3,10 @@
 BIAFAD is a 6-bit, 100 MS/s folding and interpolating ADC hard macro in SKY130
 for the analog subsystem of a microcontroller. It converts a 1.2 Vpp
 differential input at a 1.2 V common mode from 1.62 to 1.98 V and -40 to 85 C,
-and has a power-down with a defined wake-up. This first cut is every analog
-block at transistor level with the encoder in SystemVerilog; no block is drawn
-yet.
+and has a power-down with a defined wake-up. Every analog block is at
+transistor level and the encoder is SystemVerilog run in ngspice; the
+converter passes its ramp at the typical corner. No block is drawn yet, and
+the real-number model and the encoder's flow are not built.
 
 ## 1. Block diagram
 
@@ -15,8 +16,8 @@ The signal path is shown below.
                  ┌─ 40 cap pairs, plates reset to ladder taps ─► 4 folders of 10 pairs ─► x2 interpolator ─► 8 fine StrongARM + SR ─┐
  VINP/VINN ─► bootstrapped                                                                                                           ├─► encoder ─► DOUT[5:0]
               switches ──┴─ 9 cap pairs, plates reset to coarse taps ─────────────────────────────────────► 9 coarse StrongARM + SR ─┘   (SystemVerilog, d_cosim, DVDD)
- VREFP/VREFN/VCM ─► res_high_po ladder (40 taps)         10 plate boosters (from VREFN and VCM)      hold switch, common-mode anchor
- IBIAS ─► x10 bias stage ─► 44 degenerated tails, cascode line      CLK, EN ─► clock generator ─► strobe, plates, track, hold, decided detector
+ VREFP/VREFN/VCM ─► res_high_po ladder (40 decoupled taps)  10 plate boosters (from VREFN and VCM)   hold switch, hold common-mode capacitor
+ IBIAS ─► x10 bias stage ─► 44 degenerated tails, cascode line      CLK, EN ─► clock generator ─► strobe, plates, track, hold, decided latch
 ```
 
 ## 2. Results
@@ -81,10 +82,10 @@ The sources are arranged as the table shows.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, netlisted by the build |
-| `spice/` | hand-written levels above the leaves, one block a file |
+| `spice/` | levels above the leaves, one block a file; the clock generator and the encoder's bridges are written by hand, the others by `scripts/gen/spice.tcl` |
 | `rtl/` | encoder |
 | `benches/` | ngspice decks and command benches |
-| `scripts/` | netlisting and measurement scripts (Tcl); `scripts/gen/` writes the folder, ladder, bias and anchor schematics and the netlists above the leaves |
+| `scripts/` | netlisting and measurement scripts (Tcl); `scripts/gen/` writes every leaf schematic and the netlists above the leaves |
 | `tests/` | tests of the measurement scripts, and `tests/cases/` |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design review record and design notes |
