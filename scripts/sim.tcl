@@ -41,6 +41,17 @@ proc sim::vdd {} { return [setting VDD 1.8] }
 # units, the power-down switches and the bench references' 10 ohm
 proc sim::lsbf {} { return 13.3e-3 }
 
+# error lines of an ngspice log; where the caller reads failed measures
+# itself, a measure that found no event in its interval is not one
+proc sim::bad_lines {text may_fail} {
+    set bad {}
+    foreach line [regexp -all -inline -line {^[^\n]*(?:Error|ERROR|Fatal|FATAL|error:|Timestep too small|simulation\(s\) aborted|Too (?:few|many) parameters)[^\n]*$} $text] {
+        if {$may_fail && [regexp {^\s*Error: measure\s+\w+\s+(?:trig|targ|TRIG|TARG)\S*\s*:\s*out of interval\s*$} $line]} continue
+        lappend bad $line
+    }
+    return $bad
+}
+
 # run one deck in its own file; any error line of ngspice fails the bench,
 # and so does a failed measure unless the caller reads failures itself
 proc sim::run {dir name body {may_fail 0}} {
@@ -64,7 +75,7 @@ proc sim::run {dir name body {may_fail 0}} {
     set in [open $log]
     set text [read $in]
     close $in
-    set bad [regexp -all -inline -line {^[^\n]*(?:Error|ERROR|Fatal|FATAL|error:|Timestep too small|simulation\(s\) aborted|Too (?:few|many) parameters)[^\n]*$} $text]
+    set bad [bad_lines $text $may_fail]
     if {$failed || [llength $bad]} {
         error "ngspice failed on $name: [lindex [concat $bad [list $message]] 0]"
     }

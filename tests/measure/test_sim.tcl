@@ -19,4 +19,12 @@ check "text line ignored" {![dict exists $values not]}
 set values [sim::values "x = failed\ny = 2\n"]
 check "failed measure has no value" {![dict exists $values x] && [dict get $values y] == 2}
 
+# error lines: a measure with no event passes only where failures are read
+set empty "d1 = failed\nError: measure  d1  trig(TARG) : out of interval\n"
+check "empty measure tolerated when read" {[llength [sim::bad_lines $empty 1]] == 0}
+check "empty measure fails otherwise" {[llength [sim::bad_lines $empty 0]] == 1}
+set vector "Error: no such vector xadc.vcm\nError: measure  d1  trig(TARG) : out of interval\n"
+check "other errors still fail" {[sim::bad_lines $vector 1] eq {{Error: no such vector xadc.vcm}}}
+check "clean log has none" {[llength [sim::bad_lines "d1 = 1e-9\nNote: done\n" 0]] == 0}
+
 finish
