@@ -245,3 +245,20 @@ has about 0.1 V of overdrive. Wider pass devices alone lowered the gate in a
 single-booster run, so the booster's level shifter and its bottom-plate path
 are to be reworked together. The fix is not made yet; the rows it affects
 stand in the pending list.
+
+18. A bubble at the bottom of the typical ramp (open)
+=====================================================
+
+After note 16 the ``ramp`` run at typical gave the codes 0 0 2 1 2 2 at its
+start, two bad steps. A transient of the same deck with the comparator
+outputs saved shows F0 = 1 and F1 = F2 = 0 at both the third and the fourth
+conversion, yet the encoder gave 2 and then 1, so a fine comparator beyond
+F2 read 1 at x = 1.0 and 0 at x = 1.5. In the ``fold_dc`` run at typical
+the end crossings of fine 6 and fine 7, due at x = -1 and 0, lie at -0.5
+and 0.1, so their comparators decide on signals of a few millivolts at the
+lowest codes, where the clocked fine signals also lag the DC sweep (fine 0
+crosses at x = 0.8 in the sweep and at 1.35 in the transient). The encoder counts
+ones, which turns such a bubble into a one-LSB step. The decision changed
+with the length of the run and with the simulator's compatibility mode, as
+a decision on a near-zero input does. Neither the end crossings nor the
+encoder's handling of a bubble at the range ends is repaired yet.

@@ -4,9 +4,11 @@ BIAFAD is a 6-bit, 100 MS/s folding and interpolating ADC hard macro in SKY130
 for the analog subsystem of a microcontroller. It converts a 1.2 Vpp
 differential input at a 1.2 V common mode from 1.62 to 1.98 V and -40 to 85 C,
 and has a power-down with a defined wake-up. Every analog block is at
-transistor level and the encoder is SystemVerilog run in ngspice; the
-converter passes its ramp at the typical corner. No block is drawn yet, and
-the real-number model and the encoder's flow are not built.
+transistor level and the encoder is SystemVerilog run in ngspice. On its
+ramp at the typical corner the converter reaches every code with two bad
+steps at the bottom end; the slow, cold corner converts its ramp cleanly.
+No block is drawn yet, and the real-number model and the encoder's flow are
+not built.
 
 ## 1. Block diagram
 
@@ -85,7 +87,7 @@ The sources are arranged as the table shows.
 | `spice/` | levels above the leaves, one block a file; the clock generator and the encoder's bridges are written by hand, the others by `scripts/gen/spice.tcl` |
 | `rtl/` | encoder |
 | `benches/` | ngspice decks and command benches |
-| `scripts/` | netlisting and measurement scripts (Tcl); `scripts/gen/` writes every leaf schematic and the netlists above the leaves |
+| `scripts/` | netlisting, measurement and report scripts (Tcl); `scripts/gen/` writes every leaf schematic and the netlists above the leaves; `results.tcl` and `runtimes.tcl` write the tables of sections 2 and 5 from a signoff run |
 | `tests/` | tests of the measurement scripts, and `tests/cases/` |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design review record and design notes |
