@@ -250,15 +250,14 @@ stand in the pending list.
 =====================================================
 
 After note 16 the ``ramp`` run at typical gave the codes 0 0 2 1 2 2 at its
-start, two bad steps. A transient of the same deck with the comparator
-outputs saved shows F0 = 1 and F1 = F2 = 0 at both the third and the fourth
-conversion, yet the encoder gave 2 and then 1, so a fine comparator beyond
-F2 read 1 at x = 1.0 and 0 at x = 1.5. In the ``fold_dc`` run at typical
-the end crossings of fine 6 and fine 7, due at x = -1 and 0, lie at -0.5
-and 0.1, so their comparators decide on signals of a few millivolts at the
-lowest codes, where the clocked fine signals also lag the DC sweep (fine 0
-crosses at x = 0.8 in the sweep and at 1.35 in the transient). The encoder counts
-ones, which turns such a bubble into a one-LSB step. The decision changed
-with the length of the run and with the simulator's compatibility mode, as
-a decision on a near-zero input does. Neither the end crossings nor the
-encoder's handling of a bubble at the range ends is repaired yet.
+start, two bad steps. A transient of the same deck with every fine and
+coarse output saved (same simulator settings as signoff) reads F = 1000 0010
+at x = 1.0: F6, whose end crossing is due at x = -1, read 1 on a fine
+signal of -2.1 mV at the strobe, where the ``fold_dc`` sweep gives -11.8 mV
+for the same input. The fine node had not settled: the clocked fine signals
+lag the held input at typical (r7_shift, 0.95 LSB), and near the range end
+the end crossings sit close to the lowest codes (fine 6 and fine 7 cross at
+x = -0.5 and 0.1 in the sweep). The encoder counts ones, which turns the
+stray F6 into a one-LSB step; one conversion later F6 read 0. The cause to
+repair is the fine-node settling at the strobe; the encoder's handling of a
+bubble at the range ends is a second line of defence. Neither is done yet.

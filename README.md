@@ -25,41 +25,53 @@ The signal path is shown below.
 ## 2. Results
 
 The table below holds every row of the specification and of the design
-review with its limit, its worst value and the corner of that value. Every
-transistor figure is from the schematic with junction areas and estimated
-wire loads; nothing is extracted yet and the model is not built. The ramp
-rows come from the rehearsal of `.ci/run` on commit 0bfa2be, the encoder rows
-from `signoff sim` of its bench, and the others from `signoff sim
-signoff/biafad.toml` on commit 6c230b4 (the same circuit). Rows that are not
-met stand in `signoff/pending` with their reasons.
+review with its limit, its worst value, the corner of that value and its
+status. All figures come from one whole `signoff run signoff/biafad.toml` of
+commit 0d86353 on a clean clone (the rehearsal of `.ci/run`, which ended
+SIGNOFF OPEN). Every transistor figure is from the schematic with junction
+areas and estimated wire loads; nothing is extracted yet and the model is
+not built. Rows that are not met stand in `signoff/pending` with their
+reasons. The table is written by `tclsh scripts/results.tcl` from that
+run's `spec/table.md`.
 
-| Row | Figure | Limit | Value | Corner | Source |
-|---|---|---|---|---|---|
-| function_typical | ramp bad steps, 100 MS/s | 0 | 2 | tt | schematic |
-| function_corners | ramp bad steps, 100 MS/s | 0 | 3 | ss_hot, ff_hot | schematic |
-| every_code | ramp missing codes, 100 MS/s | 0 | 13 | ff_hot | schematic |
-| every_code_125 (stretch) | ramp missing codes, 125 MS/s | 0 | 15 | ff_hot | schematic |
-| zc_sigma | zero-crossing error sigma | 0.2 LSB | not measured: the DC sweeps with mismatch outrun the bench time | ss_cold, ss_hot | schematic |
-| comp_resolve | quarter-LSB resolve time | 3 ns | not measured: the bench stops on a measure error | ss_cold, ss_hot | schematic |
-| power | supply, references, IBIAS | 5 mW | 5.74 mW | tt | schematic |
-| pd_current | power-down supply current | 2 uA | 5.5 uA | ff_hot | schematic |
-| wake | enable to settled conversion | 200 ns | 118 ns | ss_cold | schematic |
-| sndr_9mhz, sndr_45mhz | model SNDR | 34 dB | no model yet | - | model |
-| model_agreement | model against transistors | 0.25 LSB | no model yet | - | model |
-| logic_bench | encoder bench failures | 0 | 0 | - | RTL |
-| logic_reset | unknown outputs after reset | 0 | 0 | - | RTL |
-| flow_setup, flow_hold, flow_route | encoder flow | 0 | no flow yet | - | flow |
-| r1_crossings | fine-signal crossings in range | 63 | 63 | every corner | schematic |
-| r1_error | crossing error about the best line | 0.5 LSB | 0.53 LSB | ss_hot | schematic |
-| r3_overdrive | wrong codes beyond the range | 0 | 10 | ss_hot | schematic |
-| r4_coarse | worst coarse trip point | 3 LSB | 2.31 LSB | ff_hot | schematic |
-| r5_alpha | least pair alpha | 0.8 | 0.68 | ff_hot | schematic |
-| r5_slope | least fine-signal slope | 9.5 mV/LSB | 2.5 mV/LSB | ff_hot | schematic |
-| r6_plate | plate residual at sampling | 0.1 LSB | 9.5 LSB | ss_cold | schematic |
-| r7_shift | clocked against DC fine signals | 0.1 LSB | 2.85 LSB | ff_hot | schematic |
-| r11_stress | largest device voltage | 2.1 V | 2.11 V | ff_hot | schematic |
-| s1_residual | input residual after full-scale steps | 0.1 LSB | 5.79 LSB | ss_hot | schematic |
-
+| Row | Figure | Limit | Worst | Unit | Corner | Status |
+|---|---|---|---|---|---|---|
+| function_typical | Ramp steps that are neither 0 nor +1 code, 100 MS/s, typical (transistors) | at most 0 | 2 | steps | tt | missed on the schematic |
+| function_corners | Ramp steps that are neither 0 nor +1 code, 100 MS/s, every corner (transistors) | at most 0 | 11 | steps | ss_hot | missed on the schematic |
+| every_code | Missing codes on a ramp of two conversions per code, 100 MS/s, every corner (transistors) | at most 0 | 26 | codes | ss_hot | missed on the schematic |
+| every_code_125 | Missing codes on a ramp of two conversions per code, 125 MS/s, every corner (transistors) | at most 0 | 28 | codes | ss_hot | missed on the schematic (stretch) |
+| zc_sigma | Zero-crossing error sigma, folder, interpolator and fine comparators, no trim (schematic, Monte Carlo) | at most 0.2 | 20.219 | LSB | ss_hot, mean of 20 samples | missed on the schematic |
+| comp_resolve | Fine comparator resolving a quarter-LSB overdrive with its folder load (transistors) | at most 3 | 10 | ns | ss_cold | missed on the schematic |
+| power | Power at 100 MS/s, supply and references (transistors) | at most 5 | 6.5334 | mW | tt | missed on the schematic |
+| pd_current | Analog supply current in power-down (transistors) | at most 2 | 0.25083 | uA | ff_hot | met on the schematic |
+| wake | Enable to the first code within 1 LSB of its settled code (transistors) | at most 200 | 84 | ns | ss_cold | met on the schematic |
+| sndr_9mhz | SNDR near 9 MHz at 100 MS/s (model from slow-corner block runs with fixed-seed mismatch) | at least 34 | - | dB | - | not measured |
+| sndr_45mhz | SNDR near 45 MHz at 100 MS/s (model from slow-corner block runs with fixed-seed mismatch) | at least 34 | - | dB | - | not measured |
+| sndr_45mhz_36 | SNDR near 45 MHz at 100 MS/s (model, stretch) | at least 36 | - | dB | - | not measured (stretch) |
+| model_agreement | Model against transistor code transitions on the ramp (model and transistors) | at most 0.25 | - | LSB | - | not measured |
+| logic_bench | Self-checking encoder bench around the model, every coarse boundary (RTL) | at most 0 | 0 | failures | tt | met |
+| logic_reset | Unknown encoder outputs after reset in Icarus (RTL) | at most 0 | 0 | outputs | tt | met |
+| flow_setup | Worst setup slack of the routed encoder, slow and fast corners, 5% derate (sky130_fd_sc_hd) | at least 0 | - | ns | - | not measured |
+| flow_hold | Worst hold slack of the routed encoder, slow and fast corners, 5% derate (sky130_fd_sc_hd) | at least 0 | - | ns | - | not measured |
+| flow_route | Routing and DRC violations of the routed encoder (sky130_fd_sc_hd) | at most 0 | - | violations | - | not measured |
+| r1_crossings | R1: fine-signal crossings inside the range, folder DC sweep (schematic) | at least 63 | 63 | crossings | tt | met on the schematic |
+| r1_error | R1: worst crossing error about the best line, folder DC sweep (schematic) | at most 0.5 | 0.26596 | LSB | ss_hot | met on the schematic |
+| r3_overdrive | R3: codes other than 0 or 63 for inputs up to 10% beyond the range (schematic) | at most 0 | 10 | codes | ss_cold | missed on the schematic |
+| r4_coarse | R4: worst coarse trip point against its boundary, clocked run (schematic) | at most 3 | 4.5431 | LSB | ss_cold | missed on the schematic |
+| r5_alpha | R5: least alpha of the 40 folder pairs, clocked run (schematic) | at least 0.8 | 0.67775 |  | ff_hot | missed on the schematic |
+| r5_slope | R5: least fine-signal slope at a crossing, G of 0.7 (schematic) | at least 9.5 | 3.4076 | mV/LSB | ff_hot | missed on the schematic |
+| r6_plate | R6, R25: worst pair plate difference against its taps at the sampling instant (schematic) | at most 0.1 | 22.54 | LSB | ss_cold | missed on the schematic |
+| r7_shift | R7: clocked fine signals against the DC sweep (schematic) | at most 0.1 | 1.7375 | LSB | ss_cold | missed on the schematic |
+| r13_hold_cm | R13: fine-node common-mode excursion over the last 3.3 ns of hold (schematic) | at most 50 | 93.811 | mV | ss_cold | missed on the schematic |
+| r16_source | R16: latest pair source node within 2 mV of its hold level, from the CLK fall (schematic) | at most 1.5 | 4.0148 | ns | ss_cold | missed on the schematic |
+| r17_tap_drift | R17, R20: taps' common-mode drift at the sampling instant over the last ten conversions (schematic) | at most 20 | 37.429 | mV | ss_cold | missed on the schematic |
+| r25_taps | R25: worst pair tap difference at the sampling instant against its DC value (schematic) | at most 0.05 | 3.5394 | LSB | ss_cold | missed on the schematic |
+| r19_input_hold | R19: input-pin current in hold in phase with the input, full-scale sine; the open switch's displacement current cancels (schematic) | at most 5 | 0.01221 | uA | tt | met on the schematic |
+| r22_strobes | R22: strobes in a period (schematic) | at least 1, at most 1 | 1 | strobes | tt | met on the schematic |
+| r22_tracks | R22: track starts in a period (schematic) | at least 1, at most 1 | 1 | starts | tt | met on the schematic |
+| r24_switch_power | R24: input switches, hold switch and common-mode capacitor, 100 MS/s (schematic) | at most 0.4 | 0.36252 | mW | tt | met on the schematic |
+| r11_stress | R11: largest terminal-to-terminal voltage of a sampler device (schematic) | at most 2.1 | 2.0874 | V | ff_hot | met on the schematic |
+| s1_residual | S1: input residual at the sampling instant after full-scale steps (schematic) | at most 0.1 | 4.763 | LSB | ss_cold | missed on the schematic |
 
 ## 3. Use
 
@@ -94,21 +106,24 @@ The sources are arranged as the table shows.
 
 ## 5. Bench CPU time
 
-The CPU times below were read from the run folders of the same runs, each
-run on one thread while seven others ran beside it; they gate nothing. A
-whole `signoff run` takes about 70 minutes of wall time on 8 cores, set by
-the ramp benches, zc and the slow-corner DC sweeps.
+The times below are from the same run: for each run folder, the span from
+its first to its last file written, each run being one ngspice thread that
+shared the 8 cores with the run's other benches and, for most of the run,
+one diagnostic transient. They gate nothing. The whole `.ci/run` took 3700 s
+of wall time on 8 cores, set by the ramp benches. The table is written by
+`tclsh scripts/runtimes.tcl` from that run's `spec` folder.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| ramp | 4 corners | 18.8 to 20.7 |
-| ramp125 | 4 corners | 17.5 to 19.8 |
-| wake | ss_cold | 15.3 |
-| clocked | 4 corners | 9.0 to 10.9 |
-| compspeed | ss_cold, ss_hot | 12.8 to 14.2 |
-| fold_dc | 4 corners | 7.4 to 17.2 |
-| overdrive | 4 corners | 2.0 to 2.6 |
-| power | tt | 4.3 |
-| pd | ff_hot | 4.2 |
-| stress | ff_hot | 0.4 |
-| zc | 20 samples at each slow corner | up to 4, its time-out |
+| clocked | 4 | 9.1 to 11.3 |
+| compspeed | 2 | 11.8 to 12.8 |
+| encoder | 1 | 0.1 |
+| fold_dc | 4 | 4.4 to 7.0 |
+| overdrive | 4 | 6.1 to 6.8 |
+| pd | 1 | 4.8 |
+| power | 1 | 5.7 |
+| ramp | 4 | 26.9 to 29.9 |
+| ramp125 | 4 | 24.8 to 28.2 |
+| stress | 1 | 0.8 |
+| wake | 1 | 19.9 |
+| zc | 40 | 1.8 to 2.8 |
