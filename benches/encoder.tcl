@@ -5,7 +5,7 @@
 
 namespace eval encoder {
     variable root   [file dirname [file dirname [file normalize [info script]]]]
-    variable groups {reset_value code_centres range_sweep coarse_displaced random_offsets clock_gating}
+    variable groups {reset_value code_centres range_sweep coarse_displaced random_offsets fine_bubbles clock_gating}
 }
 
 # ----------------------------------------------------------------------------

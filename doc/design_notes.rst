@@ -246,18 +246,102 @@ single-booster run, so the booster's level shifter and its bottom-plate path
 are to be reworked together. The fix is not made yet; the rows it affects
 stand in the pending list.
 
-18. A bubble at the bottom of the typical ramp (open)
-=====================================================
+18. A bubble at the bottom of the typical ramp
+==============================================
 
 After note 16 the ``ramp`` run at typical gave the codes 0 0 2 1 2 2 at its
 start, two bad steps. A transient of the same deck with every fine and
 coarse output saved (same simulator settings as signoff) reads F = 1000 0010
 at x = 1.0: F6, whose end crossing is due at x = -1, read 1 on a fine
 signal of -2.1 mV at the strobe, where the ``fold_dc`` sweep gives -11.8 mV
-for the same input. The fine node had not settled: the clocked fine signals
-lag the held input at typical (r7_shift, 0.95 LSB), and near the range end
-the end crossings sit close to the lowest codes (fine 6 and fine 7 cross at
-x = -0.5 and 0.1 in the sweep). The encoder counts ones, which turns the
-stray F6 into a one-LSB step; one conversion later F6 read 0. The cause to
-repair is the fine-node settling at the strobe; the encoder's handling of a
-bubble at the range ends is a second line of defence. Neither is done yet.
+for the same input. The encoder counts ones, which turns the stray F6 into
+a one-LSB step.
+
+Three causes add at the range ends, each found in a transient:
+
+- The fine signals had not settled. The folder DC operating point at the
+  held gates of a ``clocked`` sample (every gate voltage read 0.1 ns before
+  the strobe) gives fine signals 2 to 4 mV below the clocked ones near
+  either end of the range and within 0.5 mV mid-range, at typical; the
+  steered pairs' sources overshoot when the hold starts, and the cascode
+  nodes carry the error into the hold phase.
+- The held gate differences do not scale alike: the sampling factor alpha,
+  read per pair from the same run, spans 0.705 to 0.756 at x = 2.3, because
+  the pairs' gate charge differs between the tracking and hold states.
+- The comparator read its input after the maximum delay had started
+  tracking (note 19).
+
+The encoder now takes, for each fine output, the majority of it and its two
+neighbours on the ring of the cyclic code (F7 is followed by the inverse of
+F0), before it counts ones. A valid pattern is left as it is and a single
+stray output two places or more from a run's edge is removed; the
+``encoder`` bench checks this at every code (group ``fine_bubbles``). The
+``ramp`` run at typical then has no missing code and no bad step
+(``signoff sim`` of the ramp at tt, schematic). The settling and alpha
+causes remain open under ``r7_shift`` and ``r5_alpha``.
+
+19. Comparators that decide after the maximum delay (open)
+==========================================================
+
+The ``ramp`` run prints ``maxdelay_periods = 128`` at every corner: in every
+period the maximum delay starts tracking before the decided latch sets. A
+diagnostic run of the converter at typical, with every comparator's DONE
+output saved (x from -1 to 3, same simulator settings as signoff), gives
+these times from the CLK rise, averaged over five periods:
+
+- strobe at half supply 0.41 ns, coarse comparators done by 0.90 ns, even
+  fine comparators (folder outputs) by 1.01 ns, odd fine comparators
+  (interpolator midpoints) by 1.49 ns;
+- maximum delay at 1.00 ns, decided latch at 1.70 ns.
+
+So the odd fine comparators finish after their inputs have been shorted.
+At ss_hot the same run gives 2.44 ns for the odd comparators, 1.4 ns for the
+maximum delay and 2.75 ns for the decided latch. The cause is the strobe
+kick: the W 80, L 0.5 input pair is off in reset (tail at AVDD, note 8), and
+when the strobe turns the tail on, its channel forms and draws about
+170 fC from each input. The fine-node common mode falls from 1.21 V to
+0.73 V at the folder outputs and to 0.63 V at the interpolator midpoints
+within 0.1 ns (0.63 V and 0.51 V at ss_hot), which starves the pair. A
+comparator left undecided reads its shorted input; in the ss_hot
+diagnostics those mostly gave 1, which looks like a -5 mV offset and is
+the 6-to-7-code jump at every fold boundary of the ss_hot ramp.
+
+Attempts, each run at the corners named (diagnostic decks with the signoff
+simulator settings; ramp codes decoded from the saved comparator outputs
+with the encoder's rule, checked against the signoff ``ramp`` at typical):
+
+1. Pair W 60, L 0.5, two 80 fF MIM capacitors from the inputs to the strobe
+   that return the channel charge, and a third strobe driver. The
+   common-mode dip stopped at 1.05 V at typical and the decided latch set at
+   1.21 ns (typical), 1.76 ns (ss_hot) and 1.77 ns (ss_cold). The ss_hot
+   ramp fell from 26 missing codes and 11 bad steps to 3 and 3. But the
+   ss_cold ramp went from none to 2 missing codes and 41 bad steps: there
+   the capacitors return more charge than the pair takes (common mode up to
+   1.42 V), the strobe edge takes 0.8 ns with 1.3 pF more on its line, and
+   the pair's drain-to-gate kick reversed a 14 mV input of F5. At typical
+   the signoff ``ramp`` gave 2 missing codes and 2 bad steps, and the
+   ``power`` run 6.86 mW against 6.53 mW (clock generator +0.46 mW). The
+   input capacitance in reset rose from 84 fF to 144 fF (``sa_cin``).
+   Not kept.
+2. Pair W 60, L 0.5, 51 fF return capacitors (W = L = 4.9 um), so that
+   less charge is returned than the pair takes at every corner, two 20 fF
+   capacitors from each input to the opposite pair drain against the
+   drain-to-gate kick, and the third strobe driver. Ramps of 128
+   conversions (diagnostic decks, decoded as above): typical no missing
+   code and no bad step; ss_cold none and none (as before); ss_hot 4
+   missing codes and 4 bad steps against 26 and 11; ff_hot 4 missing codes
+   (0, 1, 62 and 63 out of reach, as before). ``power`` at typical
+   6.75 mW (comparators 1.25 mW, clock generator 1.78 mW); ``wake`` at
+   ss_cold 81 ns; the ``clocked`` run at ss_cold still counts one strobe
+   and one track start a period, and its hold common-mode excursion fell
+   from 93.8 mV to 52.1 mV. ``compspeed`` at ss_hot now misses all 16
+   cases: it places its quarter-LSB inputs from the DC sweep, and the
+   clocked crossings sit more than a quarter LSB away (``r7_shift``), so it
+   measures that shift rather than the comparators. Kept. The maximum
+   delay still comes first in all 128 periods at every corner, but the
+   decided latch now sets 0.15 ns after it at typical (median 1.14 ns
+   against 0.99 ns) and 0.26 ns after it at ss_hot (1.68 ns against
+   1.42 ns), against 0.7 ns and 1.35 ns before; about 0.25 ns of that is
+   the decided tree itself. The comparators' speed stays open with
+   ``comp_resolve``. The input capacitance in reset is now 134 fF against
+   84 fF (``sa_cin`` at typical), which the fine nodes carry in hold.

@@ -170,7 +170,8 @@ at every corner. Rows named in lower case are in ``signoff/biafad.toml``;
      - every_code, r7_shift
      - Interpolator strings of two folder loads, which settle the fine
        network in about 0.65 ns with the comparator inputs (84 fF each in
-       reset), and tails that stay saturated in hold (design notes, 11).
+       reset then, 134 fF since design notes, 19), and tails that stay
+       saturated in hold (design notes, 11).
      - ``clocked`` prints the fine signals' motion over the last ns before
        the strobe; the shift against the DC sweep sums it (row ``r7_shift``).
    * - R15
@@ -236,6 +237,10 @@ at every corner. Rows named in lower case are in ``signoff/biafad.toml``;
      - every_code at slow corners
      - The maximum delay starts tracking and leaves the strobe alone; an
        undecided comparator keeps evaluating until it decides or CLK falls.
+       Open: the maximum delay still comes first in every period at every
+       corner. The strobe kick starved the comparators; capacitors that
+       return it and neutralize the drain kick bring the decided latch
+       within 0.15 to 0.26 ns of the maximum delay (design notes, 19).
      - ``ramp`` prints how many periods the maximum delay ended
        (``maxdelay_periods``); ``compspeed`` (``comp_resolve``).
    * - R26

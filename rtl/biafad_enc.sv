@@ -27,18 +27,29 @@ module biafad_enc (
     // Fine code
     // ------------------------------------------------------------------------
 
-    // Counting ones rather than finding the edge keeps a bubble below the
-    // MSB to a one-LSB error.
+    // The fine outputs form a cyclic thermometer code whose ring continues
+    // through their inverses (F7, then not F0). Each output takes the
+    // majority of itself and its two ring neighbours, which removes a single
+    // bubble and leaves every valid pattern as it is. Counting ones rather
+    // than finding the edge keeps a wider bubble to a one-LSB error.
+    logic [9:0] fine_ring;
+    logic [7:0] fine_voted;
     logic       fine_msb;
     logic [3:0] fine_ones;
     logic [3:0] fine_code;
 
-    assign fine_msb = fine[7];
+    assign fine_ring = {~fine[0], fine, ~fine[7]};
+
+    assign fine_voted = (fine_ring[7:0] & fine_ring[8:1])
+                      | (fine_ring[8:1] & fine_ring[9:2])
+                      | (fine_ring[7:0] & fine_ring[9:2]);
+
+    assign fine_msb = fine_voted[7];
 
     always_comb begin
         fine_ones = 4'd0;
         for (int j = 0; j < 8; j++)
-            fine_ones = fine_ones + {3'd0, fine[j]};
+            fine_ones = fine_ones + {3'd0, fine_voted[j]};
     end
 
     assign fine_code = fine_msb ? 4'(5'd16 - 5'(fine_ones)) : fine_ones;

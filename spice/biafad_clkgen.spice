@@ -34,11 +34,14 @@ xdlb    CKI DL DLB             AVDD AVSS biafad_gnand2
 * ----------------------------------------------------------------------------
 * High from the CLK rise until the decided latch sets. A comparator still
 * undecided at the maximum delay keeps its strobe and resets at the CLK fall.
+* Three drive-16 stages: the fine comparators' kick-return capacitors add
+* 0.8 pF to the strobe line.
 xstrb0  CKI DLB STRBN          AVDD AVSS biafad_gnand2x4
 xstrb1  STRBN STRB1            AVDD AVSS biafad_ginv4
 xstrb2  STRB1 STRB2            AVDD AVSS biafad_ginv16
 xstrb3  STRB2 STRB             AVDD AVSS biafad_ginv16
 xstrb4  STRB2 STRB             AVDD AVSS biafad_ginv16
+xstrb5  STRB2 STRB             AVDD AVSS biafad_ginv16
 
 * ----------------------------------------------------------------------------
 * Maximum decision time

@@ -151,6 +151,58 @@ module encoder_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // Fine bubbles
+    // ------------------------------------------------------------------------
+
+    // One fine output flipped alone, two places or more from either edge of
+    // its run: the code must not move. The ring closes through the inverses
+    // (F7, then not F0). A bubble next to an edge is ambiguous and may move
+    // the code by one LSB, so it is not part of this group.
+    function automatic logic ring_bit (input logic [7:0] fine, input int i);
+        if (i < 0)
+            return ~fine[i + 8];
+        if (i > 7)
+            return ~fine[i - 8];
+        return fine[i];
+    endfunction
+
+    function automatic logic inside_run (input logic [7:0] fine, input int j);
+        for (int k = j - 2; k <= j + 2; k++)
+            if (ring_bit(fine, k) != fine[j])
+                return 1'b0;
+        return 1'b1;
+    endfunction
+
+    task automatic bubble_conversion (input real x);
+        logic [16:0]       clean;
+        logic signed [5:0] wanted;
+        logic signed [5:0] before_edge;
+        logic signed [5:0] after_edge;
+
+        for (int j = 0; j < 8; j++) begin
+            @(posedge clock);
+            #1 position = x;
+            #0.1 clean = model_outputs;
+            forced_comparators = clean;
+            if (inside_run(clean[7:0], j))
+                forced_comparators[j] = ~clean[j];
+            drive_model = 1'b0;
+            wanted = expected_code(x);
+
+            @(negedge clock);
+            before_edge = dout;
+            #1 after_edge = dout;
+            drive_model = 1'b1;
+
+            group_vectors++;
+            if (before_edge !== previous_code || after_edge !== wanted)
+                fail($sformatf("x %0.2f flipped F%0d fine %b expected %0d got %0d held %0d",
+                               x, j, forced_comparators[7:0], wanted, after_edge, before_edge));
+            previous_code = wanted;
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
     // Clock gating
     // ------------------------------------------------------------------------
 
@@ -332,6 +384,12 @@ module encoder_tb;
         end
         set_offsets(0.0);
         null_msb = 1'b0;
+        end_group();
+
+        // a single fine bubble at every code
+        start_group("fine_bubbles", 1'b1);
+        for (int code = 0; code < 64; code++)
+            bubble_conversion(code + 0.5);
         end_group();
 
         // EN toggled at random phases

@@ -48,7 +48,9 @@ set topology {
 
 # sizes give each device its model, W, L, fingers and reason, wires each node
 # its load in farads and reason
-proc comparator {cell title sizes wires} {
+# kick, when given, is the side of a MIM capacitor from each input to CLK;
+# neutral the side of one from each input to the opposite pair drain
+proc comparator {cell title sizes wires {kick ""} {neutral ""}} {
     global topology
     hdr "$cell.sch   $title" scripts/gen/comparators.tcl
 
@@ -66,6 +68,20 @@ proc comparator {cell title sizes wires} {
         fetn $model $name $x $y $drain $gate $source $bulk $w $l $nf $why
     }
 
+    if {$kick ne ""} {
+        note 2200 -120 "Strobe kick return"
+        mim CKP 2200 -40 INP CLK $kick $kick "returns most of the channel charge"
+        mim CKN 2200 70  INN CLK $kick $kick ""
+        cap CBK 2400 -40 CLK AVSS 2f "both bottom plates, estimate"
+    }
+    if {$neutral ne ""} {
+        note 2200 200 "Drain kick neutralization"
+        mim CNP 2200 280 INN XP $neutral $neutral "about the pair's gate-drain charge"
+        mim CNN 2200 390 INP XN $neutral $neutral ""
+        cap CBNP 2400 280 XP AVSS 0.4f "bottom plate, estimate"
+        cap CBNN 2400 390 XN AVSS 0.4f ""
+    }
+
     note 2600 -120 "Estimated wire load"
     set y -40
     foreach {node load} $wires {
@@ -81,8 +97,8 @@ proc comparator {cell title sizes wires} {
 # ----------------------------------------------------------------------------
 
 comparator biafad_sa "StrongARM comparator with SR output latch" {
-    MINP  {nfet_01v8 80   0.5  16 "WL 40 um2, pair offset sigma 0.75 mV"}
-    MINN  {nfet_01v8 80   0.5  16 ""}
+    MINP  {nfet_01v8 60   0.5  12 "WL 30 um2, pair offset sigma 0.87 mV"}
+    MINN  {nfet_01v8 60   0.5  12 ""}
     MTAIL {nfet_01v8 24   0.15 6  "tail to AVSS in 60 ps"}
     MRT   {pfet_01v8 8    0.18 2  "pair off in reset, tail never floats"}
     MRXP  {pfet_01v8 3    0.18 1  "reset kick gone before the hold phase"}
@@ -125,7 +141,7 @@ comparator biafad_sa "StrongARM comparator with SR output latch" {
     DONEB {1f   ""}
     Q     {2f   ""}
     QB    {2f   ""}
-}
+} 4.9 3
 
 # ----------------------------------------------------------------------------
 # Coarse comparator
