@@ -344,4 +344,6 @@ with the encoder's rule, checked against the signoff ``ramp`` at typical):
    1.42 ns), against 0.7 ns and 1.35 ns before; about 0.25 ns of that is
    the decided tree itself. The comparators' speed stays open with
    ``comp_resolve``. The input capacitance in reset is now 134 fF against
-   84 fF (``sa_cin`` at typical), which the fine nodes carry in hold.
+   84 fF (``sa_cin`` at typical), which the fine nodes carry in hold. The
+   whole signoff run of commit d8117f7 gives the same ramp figures at the
+   four corners (``ramp``, schematic).

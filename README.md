@@ -5,10 +5,11 @@ for the analog subsystem of a microcontroller. It converts a 1.2 Vpp
 differential input at a 1.2 V common mode from 1.62 to 1.98 V and -40 to 85 C,
 and has a power-down with a defined wake-up. Every analog block is at
 transistor level and the encoder is SystemVerilog run in ngspice. On its
-ramp at the typical corner the converter reaches every code with two bad
-steps at the bottom end; the slow, cold corner converts its ramp cleanly.
-No block is drawn yet, and the real-number model and the encoder's flow are
-not built.
+ramp at the typical corner the converter reaches every code with no bad
+step, and so does the slow, cold corner; the slow, hot corner misses four
+codes near the range ends and the fast, hot corner the two codes at each
+end. No block is drawn yet, and the real-number model and the encoder's flow
+are not built.
 
 ## 1. Block diagram
 
@@ -27,7 +28,7 @@ The signal path is shown below.
 The table below holds every row of the specification and of the design
 review with its limit, its worst value, the corner of that value and its
 status. All figures come from one whole `signoff run signoff/biafad.toml` of
-commit 0d86353 on a clean clone (the rehearsal of `.ci/run`, which ended
+commit d8117f7 on a clean clone (the rehearsal of `.ci/run`, which ended
 SIGNOFF OPEN). Every transistor figure is from the schematic with junction
 areas and estimated wire loads; nothing is extracted yet and the model is
 not built. Rows that are not met stand in `signoff/pending` with their
@@ -36,15 +37,15 @@ run's `spec/table.md`.
 
 | Row | Figure | Limit | Worst | Unit | Corner | Status |
 |---|---|---|---|---|---|---|
-| function_typical | Ramp steps that are neither 0 nor +1 code, 100 MS/s, typical (transistors) | at most 0 | 2 | steps | tt | missed on the schematic |
-| function_corners | Ramp steps that are neither 0 nor +1 code, 100 MS/s, every corner (transistors) | at most 0 | 11 | steps | ss_hot | missed on the schematic |
-| every_code | Missing codes on a ramp of two conversions per code, 100 MS/s, every corner (transistors) | at most 0 | 26 | codes | ss_hot | missed on the schematic |
-| every_code_125 | Missing codes on a ramp of two conversions per code, 125 MS/s, every corner (transistors) | at most 0 | 28 | codes | ss_hot | missed on the schematic (stretch) |
-| zc_sigma | Zero-crossing error sigma, folder, interpolator and fine comparators, no trim (schematic, Monte Carlo) | at most 0.2 | 20.219 | LSB | ss_hot, mean of 20 samples | missed on the schematic |
+| function_typical | Ramp steps that are neither 0 nor +1 code, 100 MS/s, typical (transistors) | at most 0 | 0 | steps | tt | met on the schematic |
+| function_corners | Ramp steps that are neither 0 nor +1 code, 100 MS/s, every corner (transistors) | at most 0 | 4 | steps | ss_hot | missed on the schematic |
+| every_code | Missing codes on a ramp of two conversions per code, 100 MS/s, every corner (transistors) | at most 0 | 4 | codes | ss_hot | missed on the schematic |
+| every_code_125 | Missing codes on a ramp of two conversions per code, 125 MS/s, every corner (transistors) | at most 0 | 10 | codes | ss_hot | missed on the schematic (stretch) |
+| zc_sigma | Zero-crossing error sigma, folder, interpolator and fine comparators, no trim (schematic, Monte Carlo) | at most 0.2 | 20.235 | LSB | ss_hot, mean of 20 samples | missed on the schematic |
 | comp_resolve | Fine comparator resolving a quarter-LSB overdrive with its folder load (transistors) | at most 3 | 10 | ns | ss_cold | missed on the schematic |
-| power | Power at 100 MS/s, supply and references (transistors) | at most 5 | 6.5334 | mW | tt | missed on the schematic |
-| pd_current | Analog supply current in power-down (transistors) | at most 2 | 0.25083 | uA | ff_hot | met on the schematic |
-| wake | Enable to the first code within 1 LSB of its settled code (transistors) | at most 200 | 84 | ns | ss_cold | met on the schematic |
+| power | Power at 100 MS/s, supply and references (transistors) | at most 5 | 6.7547 | mW | tt | missed on the schematic |
+| pd_current | Analog supply current in power-down (transistors) | at most 2 | 0.25415 | uA | ff_hot | met on the schematic |
+| wake | Enable to the first code within 1 LSB of its settled code (transistors) | at most 200 | 81 | ns | ss_cold | met on the schematic |
 | sndr_9mhz | SNDR near 9 MHz at 100 MS/s (model from slow-corner block runs with fixed-seed mismatch) | at least 34 | - | dB | - | not measured |
 | sndr_45mhz | SNDR near 45 MHz at 100 MS/s (model from slow-corner block runs with fixed-seed mismatch) | at least 34 | - | dB | - | not measured |
 | sndr_45mhz_36 | SNDR near 45 MHz at 100 MS/s (model, stretch) | at least 36 | - | dB | - | not measured (stretch) |
@@ -57,21 +58,21 @@ run's `spec/table.md`.
 | r1_crossings | R1: fine-signal crossings inside the range, folder DC sweep (schematic) | at least 63 | 63 | crossings | tt | met on the schematic |
 | r1_error | R1: worst crossing error about the best line, folder DC sweep (schematic) | at most 0.5 | 0.26596 | LSB | ss_hot | met on the schematic |
 | r3_overdrive | R3: codes other than 0 or 63 for inputs up to 10% beyond the range (schematic) | at most 0 | 10 | codes | ss_cold | missed on the schematic |
-| r4_coarse | R4: worst coarse trip point against its boundary, clocked run (schematic) | at most 3 | 4.5431 | LSB | ss_cold | missed on the schematic |
-| r5_alpha | R5: least alpha of the 40 folder pairs, clocked run (schematic) | at least 0.8 | 0.67775 |  | ff_hot | missed on the schematic |
+| r4_coarse | R4: worst coarse trip point against its boundary, clocked run (schematic) | at most 3 | 3.0241 | LSB | ss_cold | missed on the schematic |
+| r5_alpha | R5: least alpha of the 40 folder pairs, clocked run (schematic) | at least 0.8 | 0.67743 |  | ff_hot | missed on the schematic |
 | r5_slope | R5: least fine-signal slope at a crossing, G of 0.7 (schematic) | at least 9.5 | 3.4076 | mV/LSB | ff_hot | missed on the schematic |
-| r6_plate | R6, R25: worst pair plate difference against its taps at the sampling instant (schematic) | at most 0.1 | 22.54 | LSB | ss_cold | missed on the schematic |
-| r7_shift | R7: clocked fine signals against the DC sweep (schematic) | at most 0.1 | 1.7375 | LSB | ss_cold | missed on the schematic |
-| r13_hold_cm | R13: fine-node common-mode excursion over the last 3.3 ns of hold (schematic) | at most 50 | 93.811 | mV | ss_cold | missed on the schematic |
-| r16_source | R16: latest pair source node within 2 mV of its hold level, from the CLK fall (schematic) | at most 1.5 | 4.0148 | ns | ss_cold | missed on the schematic |
-| r17_tap_drift | R17, R20: taps' common-mode drift at the sampling instant over the last ten conversions (schematic) | at most 20 | 37.429 | mV | ss_cold | missed on the schematic |
-| r25_taps | R25: worst pair tap difference at the sampling instant against its DC value (schematic) | at most 0.05 | 3.5394 | LSB | ss_cold | missed on the schematic |
-| r19_input_hold | R19: input-pin current in hold in phase with the input, full-scale sine; the open switch's displacement current cancels (schematic) | at most 5 | 0.01221 | uA | tt | met on the schematic |
+| r6_plate | R6, R25: worst pair plate difference against its taps at the sampling instant (schematic) | at most 0.1 | 22.766 | LSB | ss_cold | missed on the schematic |
+| r7_shift | R7: clocked fine signals against the DC sweep (schematic) | at most 0.1 | 1.6755 | LSB | ss_cold | missed on the schematic |
+| r13_hold_cm | R13: fine-node common-mode excursion over the last 3.3 ns of hold (schematic) | at most 50 | 52.129 | mV | ss_cold | missed on the schematic |
+| r16_source | R16: latest pair source node within 2 mV of its hold level, from the CLK fall (schematic) | at most 1.5 | 3.9387 | ns | ss_cold | missed on the schematic |
+| r17_tap_drift | R17, R20: taps' common-mode drift at the sampling instant over the last ten conversions (schematic) | at most 20 | 38.573 | mV | ss_cold | missed on the schematic |
+| r25_taps | R25: worst pair tap difference at the sampling instant against its DC value (schematic) | at most 0.05 | 3.7091 | LSB | ss_cold | missed on the schematic |
+| r19_input_hold | R19: input-pin current in hold in phase with the input, full-scale sine; the open switch's displacement current cancels (schematic) | at most 5 | 0.020362 | uA | tt | met on the schematic |
 | r22_strobes | R22: strobes in a period (schematic) | at least 1, at most 1 | 1 | strobes | tt | met on the schematic |
 | r22_tracks | R22: track starts in a period (schematic) | at least 1, at most 1 | 1 | starts | tt | met on the schematic |
-| r24_switch_power | R24: input switches, hold switch and common-mode capacitor, 100 MS/s (schematic) | at most 0.4 | 0.36252 | mW | tt | met on the schematic |
+| r24_switch_power | R24: input switches, hold switch and common-mode capacitor, 100 MS/s (schematic) | at most 0.4 | 0.36263 | mW | tt | met on the schematic |
 | r11_stress | R11: largest terminal-to-terminal voltage of a sampler device (schematic) | at most 2.1 | 2.0874 | V | ff_hot | met on the schematic |
-| s1_residual | S1: input residual at the sampling instant after full-scale steps (schematic) | at most 0.1 | 4.763 | LSB | ss_cold | missed on the schematic |
+| s1_residual | S1: input residual at the sampling instant after full-scale steps (schematic) | at most 0.1 | 4.8918 | LSB | ss_cold | missed on the schematic |
 
 ## 3. Use
 
@@ -108,22 +109,22 @@ The sources are arranged as the table shows.
 
 The times below are from the same run: for each run folder, the span from
 its first to its last file written, each run being one ngspice thread that
-shared the 8 cores with the run's other benches and, for most of the run,
-one diagnostic transient. They gate nothing. The whole `.ci/run` took 3700 s
-of wall time on 8 cores, set by the ramp benches. The table is written by
+shared the 8 cores with the run's other benches. They gate nothing. The
+whole `.ci/run` took 3254 s of wall time on 8 cores, set by the ramp
+benches. The table is written by
 `tclsh scripts/runtimes.tcl` from that run's `spec` folder.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| clocked | 4 | 9.1 to 11.3 |
-| compspeed | 2 | 11.8 to 12.8 |
+| clocked | 4 | 7.2 to 8.7 |
+| compspeed | 2 | 10.7 to 11.7 |
 | encoder | 1 | 0.1 |
-| fold_dc | 4 | 4.4 to 7.0 |
-| overdrive | 4 | 6.1 to 6.8 |
-| pd | 1 | 4.8 |
-| power | 1 | 5.7 |
-| ramp | 4 | 26.9 to 29.9 |
-| ramp125 | 4 | 24.8 to 28.2 |
-| stress | 1 | 0.8 |
-| wake | 1 | 19.9 |
-| zc | 40 | 1.8 to 2.8 |
+| fold_dc | 4 | 4.2 to 6.3 |
+| overdrive | 4 | 5.6 to 6.2 |
+| pd | 1 | 4.2 |
+| power | 1 | 4.8 |
+| ramp | 4 | 23.5 to 26.2 |
+| ramp125 | 4 | 22.1 to 24.3 |
+| stress | 1 | 0.6 |
+| wake | 1 | 16.7 |
+| zc | 40 | 1.8 to 2.5 |
