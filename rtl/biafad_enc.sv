@@ -30,8 +30,7 @@ module biafad_enc (
     // The fine outputs form a cyclic thermometer code whose ring continues
     // through their inverses (F7, then not F0). Each output takes the
     // majority of itself and its two ring neighbours, which removes a single
-    // bubble and leaves every valid pattern as it is. Counting ones rather
-    // than finding the edge keeps a wider bubble to a one-LSB error.
+    // bubble and leaves every valid pattern as it is.
     logic [9:0] fine_ring;
     logic [7:0] fine_voted;
     logic       fine_msb;

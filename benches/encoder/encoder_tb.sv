@@ -114,14 +114,9 @@ module encoder_tb;
     // carry the new one just after it.
     logic signed [5:0] previous_code;
 
-    task automatic convert (input real x, input string label);
-        logic signed [5:0] wanted;
+    task automatic check_edge (input logic signed [5:0] wanted, input string text);
         logic signed [5:0] before_edge;
         logic signed [5:0] after_edge;
-
-        @(posedge clock);
-        #1 position = x;
-        wanted = expected_code(x);
 
         @(negedge clock);
         before_edge = dout;
@@ -129,9 +124,16 @@ module encoder_tb;
 
         group_vectors++;
         if (before_edge !== previous_code || after_edge !== wanted)
-            fail($sformatf("%s x %0.2f null_msb %0d expected %0d got %0d held %0d",
-                           label, x, null_msb, wanted, after_edge, before_edge));
+            fail($sformatf("%s expected %0d got %0d held %0d",
+                           text, wanted, after_edge, before_edge));
         previous_code = wanted;
+    endtask
+
+    task automatic convert (input real x, input string label);
+
+        @(posedge clock);
+        #1 position = x;
+        check_edge(expected_code(x), $sformatf("%s x %0.2f null_msb %0d", label, x, null_msb));
     endtask
 
     task automatic set_offsets (input real value);
@@ -174,10 +176,7 @@ module encoder_tb;
     endfunction
 
     task automatic bubble_conversion (input real x);
-        logic [16:0]       clean;
-        logic signed [5:0] wanted;
-        logic signed [5:0] before_edge;
-        logic signed [5:0] after_edge;
+        logic [16:0] clean;
 
         for (int j = 0; j < 8; j++) begin
             @(posedge clock);
@@ -187,18 +186,9 @@ module encoder_tb;
             if (inside_run(clean[7:0], j))
                 forced_comparators[j] = ~clean[j];
             drive_model = 1'b0;
-            wanted = expected_code(x);
-
-            @(negedge clock);
-            before_edge = dout;
-            #1 after_edge = dout;
+            check_edge(expected_code(x), $sformatf("x %0.2f flipped F%0d fine %b",
+                                                   x, j, forced_comparators[7:0]));
             drive_model = 1'b1;
-
-            group_vectors++;
-            if (before_edge !== previous_code || after_edge !== wanted)
-                fail($sformatf("x %0.2f flipped F%0d fine %b expected %0d got %0d held %0d",
-                               x, j, forced_comparators[7:0], wanted, after_edge, before_edge));
-            previous_code = wanted;
         end
     endtask
 
