@@ -6,7 +6,8 @@ samp_stress   sampler cells, largest terminal-to-terminal voltage over conversio
 .include ../build/xschem/biafad_bootsw.spice
 .include ../build/xschem/biafad_boost.spice
 .include ../build/xschem/biafad_hold.spice
-.param vdd=1.8
+* vdd and dvdd come from the corner's header; a value set here would
+* override it, because ngspice keeps the last definition.
 
 
 * ----------------------------------------------------------------------------
