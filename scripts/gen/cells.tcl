@@ -132,7 +132,7 @@ for {set k 0} {$k < 40} {incr k} {
 save xschem/biafad_ladder.sch
 
 # ---------------------------------------------------------------- bias
-hdr "biafad_bias.sch   x10 bias stage, tail, cascode and replica lines"
+hdr "biafad_bias.sch   x2 bias stage, tail, cascode and replica lines"
 set x -500
 foreach {k net} {iopin IBIAS opin VBN opin VCASC ipin ENA ipin ENAB iopin AVDD iopin AVSS} {
     pin $k $x -400 $net; incr x 60
@@ -140,8 +140,8 @@ foreach {k net} {iopin IBIAS opin VBN opin VCASC ipin ENA ipin ENAB iopin AVDD i
 fet nfet_01v8_lvt MIN -500 -250 IBIAS ENA ND1 AVSS 8 0.5 "cuts IBIAS; LVT passes 0.8 V at ss_cold"
 fet nfet_01v8 MD1 -500 -50 ND1 ND1 AVSS AVSS 4 2 "10 uA diode"
 fet nfet_01v8 MOFF1 -350 -50 ND1 ENAB AVSS AVSS 1 0.15
-fet nfet_01v8 MX10 -200 -50 NP1 ND1 AVSS AVSS 40 2 "x10, 100 uA"
-fetn pfet_01v8 MP1 -200 -250 NP1 NP1 AVDD AVDD 60 1 10 "local diode, 100 uA, 1.15 V at ss_cold"
+fet nfet_01v8 MX2 -200 -50 NP1 ND1 AVSS AVSS 8.1 2 "x2, 20 uA; 8.1 for the width offset"
+fetn pfet_01v8 MP1 -200 -250 NP1 NP1 AVDD AVDD 12 1 2 "local diode, 20 uA, 1.32 V at ss_cold"
 fet pfet_01v8 MOFF2 -50 -250 NP1 ENA AVDD AVDD 1 0.15
 # tail line
 fetn pfet_01v8 MP2 100 -250 VBN NP1 AVDD AVDD 54 1 9 "90 uA, fast tail line"
