@@ -347,3 +347,93 @@ with the encoder's rule, checked against the signoff ``ramp`` at typical):
    84 fF (``sa_cin`` at typical), which the fine nodes carry in hold. The
    whole signoff run of commit d8117f7 gives the same ramp figures at the
    four corners (``ramp``, schematic).
+
+20. Power at typical
+====================
+
+The ``power`` run at typical of commit 8b71d13 gave 6.79 mW against the
+limit of 5 mW: folders 2.55 mW, clock generator 1.79 mW, comparators
+1.24 mW, bias 0.50 mW, switches 0.36 mW and ladder 0.34 mW. A diagnostic
+copy of the same deck (same stimulus and simulator settings, typical, 50 to
+130 ns) put a zero-volt source in the supply of each driver group of the
+clock generator, of the plate boosters, and of each reset path and output
+stage of every comparator. The table below gives the charge each draws in a
+period, and its power at 1.8 V and 100 MS/s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15
+
+   * - Supply group
+     - pC
+     - mW
+   * - Plate boosters (10, on the clock supply)
+     - 3.11
+     - 0.56
+   * - Strobe drivers (three ginv16)
+     - 2.87
+     - 0.52
+   * - Strobe predrivers
+     - 0.46
+     - 0.08
+   * - Hold drivers (HLD, HLDB and their request)
+     - 1.43
+     - 0.26
+   * - Track drivers (TRK, TRKB and their request)
+     - 0.76
+     - 0.14
+   * - Plate-switch phase and track start
+     - 0.57
+     - 0.10
+   * - Clock gate, decided detector and latch, maximum delay
+     - 0.72
+     - 0.13
+   * - Fine comparators (8): tail precharge
+     - 1.91
+     - 0.34
+   * - Fine comparators: pair drains and neutralization capacitors
+     - 2.09
+     - 0.38
+   * - Fine comparators: latch nodes
+     - 0.85
+     - 0.15
+   * - Fine comparators: output inverters, SR latch and DONE
+     - 0.78
+     - 0.14
+   * - Coarse comparators (9)
+     - 1.28
+     - 0.23
+
+Binned in 0.2 ns steps over one period, each group draws its charge in
+the bursts that charge its own outputs, no burst on a falling output
+exceeds 30 fC, and between edges no group draws more than 1 uA. The clock
+generator therefore has no shoot-through or static path to remove, and its
+share is set by its loads. The strobe line carries about 1.6 pF: the 16
+kick-return capacitors (16 x 51 fF, 1.5 pC a period) and the clocked gates
+of the comparators. The ``sa_power`` bench gives 63 uW at the strobe pin
+of one fine comparator, half of it in the two capacitors. The hold drivers
+charge the anchor's return capacitors and the gates of the hold and anchor
+switches. Each comparator draws its charge as its nodes are precharged,
+and the fine comparator's share follows from the W 60, L 0.5 pair and the
+neutralization capacitors. Smaller reset devices in the fine comparator
+(MRT W 2, the four X and L reset devices W 1.5) saved 5 uW a comparator
+at the strobe pin (``sa_power``) and deepened the strobe dip at ss_hot
+from 288 mV to 311 mV (``sa_speed``), so they were not kept. Without
+the two pair-drain reset devices a fine comparator drew 16 uW less, but it
+then missed the 2.5 mV case after an opposite decision at ss_hot
+(``sa_speed``), so they stay.
+
+The one static consumer with slack was the bias stage. Its reference branch
+drew 100 uA only to set the gate of the PMOS mirrors. It now draws 20 uA
+(MX2 W 8.1, L 2, and MP1 W 12 in two fingers at the former density), and
+the tail and cascode lines keep 90 uA and 60 uA. W 8 gave 1% less current
+than a fifth of the former W 40 device, because of the width offset. In a
+diagnostic of the bias cell with its 44 tails and eight cascodes as loads,
+VBN and VCASC stay within 2.7 mV and 6.9 mV of their former values at
+tt, ss_hot, ss_cold and ff_hot, and both lines reach 1 mV of their final
+values after enable as early as before. The ``power`` run at typical of
+commit 83c4df3 gives 6.63 mW, with bias 0.34 mW and every other block as
+before (schematic). The ``clocked`` run at ss_hot of the same commit still
+counts one strobe and one track start a period, and gives track start at
+1.610 ns (1.610 ns on 8b71d13), shift 3.58 LSB (3.55 LSB) and source
+settling 3.30 ns (3.29 ns), schematic.
