@@ -9,9 +9,7 @@
 .include ../spice/biafad_folder.spice
 .include lib/fold_dc_circuit.spice
 
-* vdd and dvdd come from the corner's header; a value set here would
-* override it, because ngspice keeps the last definition.
-.param vcm=1.1 lsbf=12.33m
+.param vdd=1.8 vcm=1.1 lsbf=12.33m
 
 * Newton from the previous point fails at most points (the steered pairs sit
 * in deep triode), so ngspice steps gmin at each; Sparse ran three times

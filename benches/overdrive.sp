@@ -7,9 +7,7 @@
 * from 220 ns on, one a period.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-* vdd and dvdd come from the corner's header; a value set here would
-* override it, because ngspice keeps the last definition.
-.param tclk=10n toff=170n
+.param vdd=1.8 dvdd=1.8 tclk=10n toff=170n
 .include lib/converter_bench.spice
 
 vsp sp 0 PWL(0 1.2 {toff + 25.5n} 1.2 {toff + 25.7n} 0.87 {toff + 35.5n} 0.87 {toff + 35.7n} 1.53 {toff + 45.5n} 1.53 {toff + 45.7n} 0.88

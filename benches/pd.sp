@@ -8,9 +8,7 @@
 * the macro, so that each block's share of the leakage is printed.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
-* vdd and dvdd come from the corner's header; a value set here would
-* override it, because ngspice keeps the last definition.
-.param tclk=10n tedge=100p
+.param vdd=1.98 dvdd=1.98 tclk=10n tedge=100p
 .include lib/meter_bench_top.spice
 
 vsp  sp 0 1.35

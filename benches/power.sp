@@ -7,9 +7,7 @@
 * draws no supply current, so DVDD shows only its bridge loads here.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-* vdd and dvdd come from the corner's header; a value set here would
-* override it, because ngspice keeps the last definition.
-.param tclk=10n tedge=100p
+.param vdd=1.8 dvdd=1.8 tclk=10n tedge=100p
 .param fin={3 / (20 * tclk)}
 .include lib/meter_bench_top.spice
 

@@ -4,9 +4,7 @@
 * ============================================================================
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-* vdd and dvdd come from the corner's header; a value set here would
-* override it, because ngspice keeps the last definition.
-.param tclk=10n
+.param vdd=1.8 dvdd=1.8 tclk=10n
 .include lib/ramp_body.spice
 
 .control

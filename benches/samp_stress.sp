@@ -6,8 +6,7 @@ samp_stress   sampler cells, largest terminal-to-terminal voltage over conversio
 .include ../build/xschem/biafad_bootsw.spice
 .include ../build/xschem/biafad_boost.spice
 .include ../build/xschem/biafad_hold.spice
-* vdd and dvdd come from the corner's header; a value set here would
-* override it, because ngspice keeps the last definition.
+.param vdd=1.8
 
 
 * ----------------------------------------------------------------------------

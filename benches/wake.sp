@@ -8,9 +8,7 @@
 * period after a CLK edge.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-* vdd and dvdd come from the corner's header; a value set here would
-* override it, because ngspice keeps the last definition.
-.param tclk=10n
+.param vdd=1.62 dvdd=1.62 tclk=10n
 .param vlow={(12.5 - 32) * 18.75m} vhigh={(52.5 - 32) * 18.75m}
 .param ten1=251n ten2=604n ten3=957n
 .include lib/converter_bench.spice
