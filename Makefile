@@ -8,7 +8,7 @@ CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists encoder test signoff ramp ci clean
+.PHONY: all netlists encoder test signoff ramp crossed ci clean
 
 all: netlists encoder
 
@@ -22,7 +22,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $< $(BUILD)/xschem
 
 # ----------------------------------------------------------------------------
-# Tests, sign-off and the typical ramp
+# Tests, sign-off, the typical ramp and the crossed corners
 # ----------------------------------------------------------------------------
 
 test:
@@ -39,6 +39,10 @@ signoff: all
 
 ramp: all
 	signoff sim signoff/biafad.toml ramp --corner tt
+
+# block benches at crossed corners, outside CI; CORNERS picks some of them
+crossed: all
+	tclsh scripts/crossed.tcl run $(CORNERS)
 
 ci: all test signoff
 
