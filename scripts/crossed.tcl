@@ -61,6 +61,7 @@ namespace eval crossed {
         samp_bootsw    ron_max_ohm      max   10     {input switch above 10 ohm}
         samp_bootsw    tau_in_ns        max   0.6    {input time constant above 0.6 ns (R18)}
         samp_boost     boost_min_v      min   0.9    {plate switch gate less than 0.9 V above its tap}
+        samp_hold      settle_ns        max   4.8    {top plates not equal within the 4.8 ns hold}
         samp_stress    vmax_v           max   2.1    {device voltage above 2.1 V (r11_stress)}
         clkgen_phases  track_ns         min   3.3    {tracking shorter than 3.3 ns}
         clkgen_phases  nonoverlap_ns    min   0      {track and hold phases overlap}
