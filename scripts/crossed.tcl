@@ -13,7 +13,7 @@ namespace eval crossed {
     variable build  [file join $root build crossed]
     variable slots  2
 
-    # name             process vdd   temp res  cap  reference
+    # name          process vdd   temp res  cap  reference
     variable corners {
         tt              tt      1.8   27   nom  nom  {}
         ss_cold         ss      1.62  -40  high high {}
@@ -30,7 +30,7 @@ namespace eval crossed {
         ss_hv_cold      ss      1.98  -40  high high ss_cold
     }
 
-    # name           deck                      corners                post
+    # name          deck                      corners                post
     variable benches {
         sa_speed        benches/sa_speed.sp       {}                     {}
         sa_offset       benches/sa_offset.sp      {}                     {}
@@ -49,7 +49,7 @@ namespace eval crossed {
         scripts/fold_dc.tcl {crossings worst_error_lsb min_slope_mv}
     }
 
-    # bench           figure           test  limit  what a miss means
+    # bench        figure           test  limit  what a miss means
     variable checks {
         sa_speed       od_ns            max   1.5    {2.5 mV decision after the maximum delay (R23)}
         sa_speed       glitch_mv        max   500    {a held decision flips}
@@ -251,7 +251,6 @@ proc crossed::jobs {wanted} {
 proc crossed::prepare {corner bench} {
     variable root
     variable build
-    variable benches
     lassign [corner $corner] process vdd temp res cap
     set dir [file join $build $corner $bench]
     file delete -force $dir
@@ -288,7 +287,6 @@ proc crossed::start {corner bench} {
 proc crossed::done {channel corner bench dir} {
     variable running
     variable root
-    variable benches
     read $channel
     if {![eof $channel]} return
     fconfigure $channel -blocking 1
@@ -326,7 +324,6 @@ proc crossed::slurp {path} {
 # values, failures and CPU seconds of one run folder
 proc crossed::result {corner bench} {
     variable build
-    variable benches
     set dir [file join $build $corner $bench]
     set names [expected [slurp [file join $dir run.sp]]]
     set status [string trim [slurp [file join $dir status.txt]]]
