@@ -9,7 +9,7 @@
 .include ../spice/biafad_folder.spice
 .include lib/fold_dc_circuit.spice
 
-.param vdd=1.8 vcm=1.1 lsbf=12.33m
+.param vdd=1.8 vcm=1.1 lsbf=13.3m
 
 * Newton from the previous point fails at most points (the steered pairs sit
 * in deep triode), so ngspice steps gmin at each; Sparse ran three times
@@ -20,7 +20,7 @@
 set num_threads=1
 dc vsweep -12 76 0.25
 wrdata fold_dc.txt v(A0,B0) v(MA1,MB1) v(A1,B1) v(MA3,MB3) v(A2,B2) v(MA5,MB5) v(A3,B3) v(MA7,MB7)
-let supply = -i(vavdd)
+let supply = -i(vavdd) * 1e3
 meas dc avdd_ma find supply at=32
 meas dc fine_cm_v find v(A0) at=32
 .endc

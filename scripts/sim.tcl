@@ -37,10 +37,9 @@ proc sim::header {} {
 
 proc sim::vdd {} { return [setting VDD 1.8] }
 
-# ladder step at the pair gates: 0.6 V over 39 units, two ends of 4.65
-# units, the power-down switches and the bench references' 10 ohm (12.32
-# to 12.34 mV in operating points at tt, ss_cold and ff_hot)
-proc sim::lsbf {} { return 12.33e-3 }
+# ladder step at the pair gates: 0.6 V over 39 units, two ends of 2.75
+# units, the power-down switches and the bench references' 10 ohm
+proc sim::lsbf {} { return 13.3e-3 }
 
 # error lines of an ngspice log; where the caller reads failed measures
 # itself, a measure that found no event in its interval is not one

@@ -103,8 +103,8 @@ foreach {k net} $ports {
 
 # ends
 fetn nfet_01v8_lvt MPN -600 -200 VREFN ENA RN AVSS 480 0.15 32 "power-down switch, 4 ohm, 23 at ss_cold"
-res REN -400 -100 RN T00 AVSS 5.73 7.0 "end, 4.65 units, sets the span from the least alpha (ff_hot)"
-res REP 1650 -100 T39 RP AVSS 5.73 7.0 "end, 4.65 units"
+res REN -400 -100 RN T00 AVSS 5.73 3.62 "end, 2.75 units"
+res REP 1650 -100 T39 RP AVSS 5.73 3.62 "end, 2.75 units"
 fetn pfet_01v8 MPP 1800 -200 VREFP ENAB RP AVDD 480 0.15 48 "power-down switch, 11 ohm, 13 at ss_cold"
 
 # string, centre tied to VCM
