@@ -58,6 +58,13 @@ foreach t $times v $output {
 check "toggle undone is a period" {[resolve::delay $times $clock $back 0 10e-9 0.9 1] == 10e-9}
 check "toggle kept" {[near [resolve::delay $times $clock $output 0 10e-9 0.9 1] 0.8e-9 10e-12]}
 
+# high through period 1 but for a dip from 1 ns to 2 ns after its CLK
+set dip {}
+foreach t $times v $output {
+    lappend dip [expr {$t > 11.15e-9 && $t < 12.15e-9 ? 0.0 : $v}]
+}
+check "dip is no toggle" {[resolve::delay $times $clock $dip 10e-9 10e-9 0.9 1] == 10e-9}
+
 # worst of unequal delays, in both orders
 check "worst last" {[resolve::worst {1.1e-9 2.9e-9}] eq {2.9e-9 1}}
 check "worst first" {[resolve::worst {2.9e-9 1.1e-9}] eq {2.9e-9 0}}
