@@ -115,7 +115,7 @@ xcf5 MA5 MB5 STRB F5 QF5 DF5 AVDD 0 biafad_sa
 xcf6 A3  B3  STRB F6 QF6 DF6 AVDD 0 biafad_sa
 xcf7 MA7 MB7 STRB F7 QF7 DF7 AVDD 0 biafad_sa
 
-* coarse comparators on the taps at a fixed x, at least 4 steps from each
+* coarse comparators at x = 36, 4 steps or more from their thresholds
 "
     for {set c 0} {$c < 9} {incr c} {
         append text "vcp$c cp$c [tap [expr {36 - 4 * $c}]] {(xcoarse - 32) * lsbf / 2}\n"
@@ -127,8 +127,9 @@ xcf7 MA7 MB7 STRB F7 QF7 DF7 AVDD 0 biafad_sa
 .save v(CLK) v(F0) v(F1) v(F2) v(F3) v(F4) v(F5) v(F6) v(F7) v(STRB) v(TRKB) v(xclk.DL) v(xclk.DLYB)
 + v(A0) v(B0) v(MA1) v(MB1) v(A1) v(B1) v(MA3) v(MB3) v(A2) v(B2) v(MA5) v(MB5) v(A3) v(B3) v(MA7) v(MB7)
 + v(DF0) v(DF1) v(DF2) v(DF3) v(DF4) v(DF5) v(DF6) v(DF7)
+
 * The operating point of the slow corners converges only with a 1 Tohm
-* shunt on every node, which draws 2 pA at most.
+* shunt on every node, which draws 3 pA at most.
 .option rshunt=1e12
 
 .control
