@@ -438,39 +438,53 @@ counts one strobe and one track start a period, and gives track start at
 1.610 ns (1.610 ns on 8b71d13), shift 3.58 LSB (3.55 LSB) and source
 settling 3.30 ns (3.29 ns), schematic.
 
-21. Plate-switch gates and ladder span
-======================================
+21. Plate-switch gates of the highest taps
+==========================================
 
-After note 17, the diagnostic staircase at ss_cold (x = 32 four times,
-then 4, 60, 4, 60, 4, 60; signoff's header and simulator settings) still
-left the highest tap group's booster at 2.23 V at the sampling instant,
-with its bottom plate at 1.01 V, and the plates of the pairs on T36 and
-T39 240 mV above or 47 mV below their taps. The gate settles at about
-0.85 of reference plus AVDD because the booster capacitor shares its
-charge with the plate-switch gates, so a booster fed from VCM cannot give
-a plate switch on a 1.36 V tap more than about 0.12 V of overdrive at
-ss_cold. Groups 7 to 9 (taps from 1.21 V) now charge their capacitors
-from VREFP. Their gates reach 2.54 V at ss_cold and 2.56 V at ss_hot, the
-plates of the same pairs sit within 22 mV of their taps at the sampling
-instant, and the ``clocked`` run at ss_cold (commit 8b71d13 with the
-former ladder) gives r6_plate 8.95 LSB against 22.8, r4_coarse
-1.25 LSB against 3.02, r13_hold_cm 27.4 mV against 52.1, r17_tap_drift
-8.2 mV against 38.6 and r25_taps 0.73 LSB against 3.71 (schematic). The
-stress run at ff_hot still gives 2.087 V (r11_stress), because the
-largest voltage sits in the input switches. The remaining plate error
-is the plate following the top plate through its switch while the input
-still settles, about 25 uA through 0.8 kohm at the sampling instant.
-Wider bottom-plate devices (W 12 and 8) and a wider top switch (W 16)
-brought the gate up 0.3 ns earlier in a diagnostic at ss_hot but left
-the plates at the sampling instant where they were, so they were not
-kept.
+After note 17, a diagnostic staircase at ss_cold (x = 32 four times, then
+4, 60, 4, 60, 4, 60; signoff's header and simulator settings) still left
+the highest tap group's booster at 2.23 V at the sampling instant, with
+its bottom plate at 1.01 V, and the plates of the pairs on T36 and T39
+240 mV above or 47 mV below their taps. The gate settles at about 0.85 of
+reference plus AVDD, because the booster capacitor shares its charge with
+the plate-switch gates, so a booster fed from VCM cannot give a plate
+switch on a 1.36 V tap more than about 0.12 V of overdrive at ss_cold.
+Groups 7 to 9 (taps from 1.21 V) now charge their capacitors from VREFP.
+Their gates reach 2.54 V at ss_cold and 2.56 V at ss_hot in the same
+staircase, and the plates of the same pairs sit within 22 mV of their
+taps at the sampling instant. The ``clocked`` run at ss_cold (commit
+8b71d13) gives r6_plate 8.95 LSB against 22.8, r4_coarse 1.25 LSB against
+3.02, r13_hold_cm 27.4 mV against 52.1, r17_tap_drift 8.2 mV against 38.6
+and r25_taps 0.73 LSB against 3.71 (schematic). The ``stress`` run at
+ff_hot still gives 2.087 V (r11_stress), because the largest voltage sits
+in the input switches.
+
+The remaining plate error is the plate following its top plate through
+the plate switch while the input still settles (about 25 uA through
+0.8 kohm at the sampling instant at ss_hot), so it falls with the input
+time constant and not with the booster. Wider bottom-plate devices (W 12
+and 8) and a wider top switch (W 16) brought the gate up 0.3 ns earlier in
+a diagnostic at ss_hot, but left the plates at the sampling instant where
+they were, and were not kept. They did show why the top plates first move
+the wrong way after the track start: the plates return to their taps
+0.3 to 0.6 ns after PS rises, after the hold switch has opened, so the
+previous sample's charge kicks the free top plates by up to 0.3 V before
+the input switches conduct (``trk`` diagnostic at ss_hot).
+
+22. Ladder span from the least alpha (not kept)
+===============================================
 
 The ff_hot ramp at commit 05f75b9 spanned codes 2 to 61. A staircase at
-ff_hot near both ends (x from -1 to 3 and 61 to 64) read 2 at x = 0 and
-61 at x = 64: the converter's gain against the ladder was 0.92 there,
-which is the least alpha of the 40 pairs at ff_hot (0.677, ``clocked``)
-against the 0.73 that the ladder was set for. The ladder ends are now
-4.65 units (W 5.73, L 7.0) in place of 2.75, which sets the step at the
-pair gates to 12.33 mV (operating points at tt, ss_cold and ff_hot:
-12.32 to 12.34 mV), that is 18.75 mV times 0.97 times 0.677. The benches
-take that step from ``sim::lsbf`` and ``fold_dc.sp``.
+ff_hot near both ends read 2 at x = 0 and 61 at x = 64: the converter's
+gain against the ladder was 0.92 there, the least alpha of the 40 pairs at
+ff_hot (0.677, ``clocked``) against the 0.73 that the ladder was set for.
+Ladder ends of 4.65 units (step 12.33 mV at the gates, 18.75 mV times 0.97
+times 0.677) let the ff_hot ramp reach 0 and 63, but it then skipped codes
+1, 3, 60 and 62 (``ramp`` at ff_hot, commit 8b71d13), and the typical
+ramp skipped 3 and 60 (``ramp`` at tt, commit 572c3bc, schematic). Typical ramps cut after 20
+conversions with the two spans, the boosters and the bias cell swapped one
+at a time, put the loss on the span alone: the first fine transitions
+near each end lie 0.5 LSB apart or less with either span, and the
+narrower one placed two of them in one ramp step. The ends are back to
+2.75 units. Reaching codes 0 and 63 at ff_hot waits for the range ends to
+be linear, which note 23 traces.
