@@ -488,3 +488,33 @@ near each end lie 0.5 LSB apart or less with either span, and the
 narrower one placed two of them in one ramp step. The ends are back to
 2.75 units. Reaching codes 0 and 63 at ff_hot waits for the range ends to
 be linear, which note 23 traces.
+
+23. Range ends at the hot corners (open)
+========================================
+
+Every ramp shows the same signature near both ends of the range: the first
+fine transitions lie 0.5 LSB apart or less. At typical, ramps cut after 20
+conversions read F0 to F3 changing at x = 2.0, 2.5, 3.5 and 4.0, and at
+ss_hot and ff_hot codes 1, 3, 60 and 62 are skipped (``ramp``). The
+comparator-speed bench found the related hold-start error: an input set
+during the hold leaves the fine signals 1 to 1.8 mV off their DC values
+4.6 ns later, while an input set during tracking matches them within
+0.3 mV.
+
+A staircase at ss_hot (four conversions at x = 32, then x from 0.5 to 10,
+so taps and hold common mode were not fully settled) compared every pair's
+gate difference at the strobe with a linear model of the held charge
+(taps from their operating points, alpha 0.755). The pairs that are far
+from balance in tracking, slices 0 to 3 at these inputs, sat 10 to 20 mV
+from the model, and the pairs near mid-range 0 to 6 mV. In tracking each
+gate sits at its tap, so the pairs of the range-end crossings are steered
+hard, their on-device in deep triode with the source held at the cascode
+node (0.70 V) and the gate at up to 1.34 V. In hold the same pair is near
+balance in weak inversion. The charge that the channel gives up stays on
+the floating gate, and it is larger the further the crossing lies from
+mid-range. This is the first suspect for the range-end compression and
+for most of ``r7_shift``, not yet proven. A variant that switched the
+folder tails off in tracking (tail switches on TRKB) was tried in the
+same staircase: the tails were not back at their current by the strobe,
+every fine signal sat 15 to 29 mV positive at x = 4.5, and it was not
+kept.

@@ -97,8 +97,9 @@ converter as built, except that of S1, which is still open. The last column name
      - Large matched tails put 10 to 22 pF on the bias line, and a wake figure
        of "first good code" passes when the held code happens to match.
      - wake
-     - Degenerated tails with small devices, a x10 bias stage, and a wake
-       figure taken to the end of the last conversion outside 1 LSB.
+     - Degenerated tails with small devices, a bias stage with 90 uA and
+       60 uA lines, and a wake figure taken to the end of the last
+       conversion outside 1 LSB.
      - ``wake`` with the input 8 LSB or more from the reset code and the held
        code, EN at three phases of CLK (``wake``).
    * - R10
@@ -195,7 +196,9 @@ at every corner. Rows named in lower case are in ``signoff/biafad.toml``;
      - every_code, r6_plate
      - A 100 ohm string with 0.5 pF on every tap, symmetric about a centre
        tied straight to VCM (design notes, 10). The ramp starts after 20
-       conversions.
+       conversions. The boosters of the three highest tap groups charge
+       from VREFP, so their plate switches keep their overdrive at ss_cold
+       (design notes, 21).
      - ``clocked`` prints each pair's plate difference against its taps
        (row ``r6_plate``), each pair's tap difference against the ladder's
        DC value (row ``r25_taps``) and the taps' common-mode drift over the
@@ -207,7 +210,11 @@ at every corner. Rows named in lower case are in ``signoff/biafad.toml``;
      - Input switch of W 160 with a 5 pF bootstrap capacitor (6.6 ohm and
        0.57 ns at ss_hot on its block bench), coarse capacitors of 150 fF.
        The residual of a step is a memory of the previous sample, not a
-       gain, so the ladder span follows the lowest alpha alone.
+       gain, so the ladder span follows the lowest alpha alone. A span set
+       from the least alpha at ff_hot was tried and not kept (design notes,
+       22). Open: the plates return to their taps after the hold switch
+       opens, which kicks the free top plates toward the previous sample
+       (design notes, 21).
      - ``clocked`` (row ``s1_residual``); ``power`` prints the switches'
        share (row ``r24_switch_power``).
    * - R19
@@ -223,7 +230,9 @@ at every corner. Rows named in lower case are in ``signoff/biafad.toml``;
      - pd_current
      - HVT devices in the boosters, L 0.18 PMOS devices in the input
        switches (design notes, 13).
-     - ``pd`` at ff_hot prints each block's share (``pd_current``).
+     - ``pd`` at ff_hot prints each block's share (``pd_current``); the
+       planted fault ``booster_standard_pmos`` puts standard PMOS back in
+       the boosters and must fail it.
    * - R22
      - A strobe that ends when all have decided clears its own cause and
        strobes again.
@@ -242,7 +251,9 @@ at every corner. Rows named in lower case are in ``signoff/biafad.toml``;
        return it and neutralize the drain kick bring the decided latch
        within 0.15 to 0.26 ns of the maximum delay (design notes, 19).
      - ``ramp`` prints how many periods the maximum delay ended
-       (``maxdelay_periods``); ``compspeed`` (``comp_resolve``).
+       (``maxdelay_periods``); ``compspeed``, the fine comparators on their
+       folders with the real clock generator, prints the slowest quarter-LSB
+       decision of either sign (``comp_resolve``).
    * - R26
      - The input switch's charge lowers the hold common mode below the
        input's.

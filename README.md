@@ -20,7 +20,7 @@ The signal path is shown below.
  VINP/VINN ─► bootstrapped                                                                                                           ├─► encoder ─► DOUT[5:0]
               switches ──┴─ 9 cap pairs, plates reset to coarse taps ─────────────────────────────────────► 9 coarse StrongARM + SR ─┘   (SystemVerilog, d_cosim, DVDD)
  VREFP/VREFN/VCM ─► res_high_po ladder (40 decoupled taps)  10 plate boosters (from VREFN and VCM)   hold switch, hold common-mode capacitor
- IBIAS ─► x10 bias stage ─► 44 degenerated tails, cascode line      CLK, EN ─► clock generator ─► strobe, plates, track, hold, decided latch
+ IBIAS ─► x2 bias stage ──► 44 degenerated tails, cascode line      CLK, EN ─► clock generator ─► strobe, plates, track, hold, decided latch
 ```
 
 ## 2. Results
@@ -87,6 +87,7 @@ in `signoff/pending`.
 | `make ramp` | builds the netlists and the encoder library from source and converts a ramp at typical |
 | `make ci` | builds, runs the tests of the measurement scripts, then `signoff run` on each configuration in `signoff/` |
 | `make test` | the tests of the measurement scripts alone |
+| `make crossed` | the block benches at the crossed corners of `doc/crossed_corners.rst`, outside CI (about 2 CPU hours) |
 
 `.ci/run` installs what it uses and calls `make ci`.
 
@@ -101,9 +102,9 @@ The sources are arranged as the table shows.
 | `rtl/` | encoder |
 | `benches/` | ngspice decks and command benches |
 | `scripts/` | netlisting, measurement and report scripts (Tcl); `scripts/gen/` writes every leaf schematic and the netlists above the leaves; `results.tcl` and `runtimes.tcl` write the tables of sections 2 and 5 from a signoff run |
-| `tests/` | tests of the measurement scripts, and `tests/cases/` |
+| `tests/` | tests of the measurement scripts, `tests/cases/`, and `tests/faults/` with the planted faults |
 | `signoff/` | configuration, locked limits, pending list |
-| `doc/` | design review record and design notes |
+| `doc/` | design review record, design notes and the crossed-corner runs |
 
 ## 5. Bench CPU time
 
