@@ -518,3 +518,36 @@ folder tails off in tracking (tail switches on TRKB) was tried in the
 same staircase: the tails were not back at their current by the strobe,
 every fine signal sat 15 to 29 mV positive at x = 4.5, and it was not
 kept.
+
+24. Quarter-LSB decisions at ss_hot (open)
+==========================================
+
+The ``compspeed`` bench now holds every pair gate through its plate switch
+on its own tap line, moves the lines in tracking, and strobes the fine
+comparators on their folders with the real clock generator. At ss_hot
+(commit e3cd58d) the four even comparators, on the folder outputs, decided
+the wrong way on every +1/4 LSB case, so the row read 10 ns; the odd ones
+decided in 1.35 ns, and ss_cold passed. The fine signals were settled
+before the strobe, within about 0.3 mV of their DC values. During the
+strobe edge (0.45 to 0.75 ns after the CLK rise) the fine-node common mode
+swings by about 0.25 V, and a fit over 25 cases gave a differential shift
+of -0.27 times the signal minus 1.11 mV on the folder outputs, against
+1.25 mV for a quarter LSB at ss_hot. The two cascodes of a folder carry
+unequal currents, because the offset current sinks into one of them, and
+at L 0.15 their output conductance turns the common-mode kick into a
+differential one.
+
+Attempts, each a ``compspeed`` run at ss_hot on a variant of commit
+e3cd58d (schematic):
+
+1. A dummy of the offset device on the other cascode node: no change.
+2. Cascodes of W 40, L 0.3 with the replica of the cascode line at the
+   same density: F0 still wrong, the others within 1.46 ns. The typical
+   ramp stayed clean.
+3. Cascodes of W 60, L 0.45 and replica W 21.6, L 0.45 (commit 14136a4):
+   every case resolved, 1.48 ns at ss_hot and 1.33 ns at ss_cold, and the
+   typical ramp stayed clean. But the ss_hot ramp (signoff's deck run by
+   hand on the same cells) then lost both range ends, 6 missing codes and
+   13 bad steps against 4 and 5, with the fine code running backwards
+   below x = 4. Not kept, so ``comp_resolve`` stays open at ss_hot until
+   the longer cascode has the headroom that the range ends need.
