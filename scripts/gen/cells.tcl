@@ -50,8 +50,8 @@ foreach {k net} {iopin XA iopin XB iopin OUTA iopin OUTB ipin VCASC ipin TRKB ip
 res RLA -300 -150 AVDD OUTA AVSS 1.41 13.3 "3.3 kohm, 0.55 V at 5.5 tails"
 res RLB -100 -150 AVDD OUTB AVSS 1.41 13.3
 fet pfet_01v8 MSH 100 -150 OUTB TRKB OUTA AVDD 10 0.15 "output short, 150 ohm"
-fet nfet_01v8_lvt MCA -300 50 OUTA VCASC XA AVSS 60 0.45 "165 uA; L 0.45 so the strobe kick stays common"
-fet nfet_01v8_lvt MCB -100 50 OUTB VCASC XB AVSS 60 0.45
+fet nfet_01v8_lvt MCA -300 50 OUTA VCASC XA AVSS 20 0.15 "165 uA, isolates pair drains"
+fet nfet_01v8_lvt MCB -100 50 OUTB VCASC XB AVSS 20 0.15
 cap CXA -300 200 XA AVSS 30f "drain line wire estimate"
 cap CXB -100 200 XB AVSS 30f "drain line wire estimate"
 cap COA 100 50 OUTA AVSS 8f "output wire estimate"
@@ -151,7 +151,7 @@ fet nfet_01v8 MPDR 100 250 VDR ENA AVSS AVSS 4 0.15
 fet nfet_01v8 MOFF3 250 -50 VBN ENAB AVSS AVSS 1 0.15
 # cascode line
 fetn pfet_01v8 MP3 400 -250 VCASC NP1 AVDD AVDD 36 1 6 "60 uA, stiff cascode line"
-fet nfet_01v8_lvt MCR 400 -50 VCASC VCASC VCR AVSS 21.6 0.45 "cascode density, 165 uA per 60 um"
+fet nfet_01v8_lvt MCR 400 -50 VCASC VCASC VCR AVSS 7.2 0.15 "cascode density, 165 uA per 20 um"
 res RCR 420 100 VCR AVSS AVSS 0.35 11.8 "12.5 kohm, cascode sources near 0.75 V"
 fet nfet_01v8 MOFF4 550 -50 VCASC ENAB AVSS AVSS 1 0.15
 mim CDC 550 150 VCASC AVSS 23 23 "1 pF, holds the line against cascode kick"
