@@ -204,13 +204,13 @@ if {[catch {
         measure::print f${j}_[expr {$want ? "rise" : "fall"}]_ns [expr {$d * 1e9}]
     }
     foreach want {1 0} name {rise fall} {
-        lassign [resolve::worst $by($want)] d j
+        lassign [measure::worst $by($want)] d j
         measure::print ${name}_ns [expr {$d * 1e9}]
         measure::print ${name}_comparator $j
     }
     measure::print overdrive_mv $smallest
     measure::print missed $missed
-    measure::print resolve_ns [expr {[lindex [resolve::worst $all] 0] * 1e9}]
+    measure::print resolve_ns [expr {[lindex [measure::worst $all] 0] * 1e9}]
 } message]} {
     puts stderr "compspeed: $message"
     exit 1

@@ -75,16 +75,3 @@ proc resolve::delay {times clock output from period level want} {
     if {$found eq "" || $found < $start || $found > $end} { return $period }
     return [expr {$found - $start}]
 }
-
-# largest of the delays, with its index (the first one on a tie)
-proc resolve::worst {delays} {
-    if {[llength $delays] == 0} { error "no delays to compare" }
-    set index 0
-    set i 0
-    foreach d $delays {
-        if {![string is double -strict $d]} { error "delay '$d' is not a number" }
-        if {$d > [lindex $delays $index]} { set index $i }
-        incr i
-    }
-    return [list [lindex $delays $index] $index]
-}

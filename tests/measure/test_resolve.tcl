@@ -66,11 +66,11 @@ foreach t $times v $output {
 check "dip is no toggle" {[resolve::delay $times $clock $dip 10e-9 10e-9 0.9 1] == 10e-9}
 
 # worst of unequal delays, in both orders
-check "worst last" {[resolve::worst {1.1e-9 2.9e-9}] eq {2.9e-9 1}}
-check "worst first" {[resolve::worst {2.9e-9 1.1e-9}] eq {2.9e-9 0}}
-check "worst is a period" {[lindex [resolve::worst {1e-9 10e-9 2e-9}] 1] == 1}
-fails "worst of nothing" { resolve::worst {} }
-fails "worst of a word" { resolve::worst {1e-9 failed} }
+check "worst last" {[measure::worst {1.1e-9 2.9e-9}] eq {2.9e-9 1}}
+check "worst first" {[measure::worst {2.9e-9 1.1e-9}] eq {2.9e-9 0}}
+check "worst is a period" {[lindex [measure::worst {1e-9 10e-9 2e-9}] 1] == 1}
+fails "worst of nothing" { measure::worst {} }
+fails "worst of a word" { measure::worst {1e-9 failed} }
 
 # missing and garbled data
 lassign [waves {0 0 1 0 0} {"" 1.3e-9 2.1e-9 ""}] times clock output
