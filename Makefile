@@ -8,9 +8,9 @@ CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists encoder test signoff ramp crossed ci clean
+.PHONY: all netlists encoder layout test signoff ramp crossed ci clean
 
-all: netlists encoder
+all: netlists encoder layout
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -20,6 +20,23 @@ netlists: $(NETLIST)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $< $(BUILD)/xschem
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := $(BUILD)/layout/biafad_fcore.gds
+
+layout: $(LAYOUT)
+
+# Magic writes the generated device cells beside the layout, so it runs in
+# its own folder.
+$(LAYOUT): layout/biafad_fcore.tcl
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/biafad_fcore.tcl > magic.log 2>&1
+	@test -f $@ || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Tests, sign-off, the typical ramp and the crossed corners

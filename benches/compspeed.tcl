@@ -48,6 +48,7 @@ proc schedule {xs} {
 }
 
 proc tap {k} { return [format T%02d $k] }
+proc pairs {prefix} { set l {}; for {set k 0} {$k < 40} {incr k} { lappend l [format $prefix%02d $k] }; return [join $l] }
 
 proc deck {xs} {
     global period
@@ -58,7 +59,7 @@ proc deck {xs} {
 
     set text "
 .include \$ROOT/benches/lib/sources.spice
-.include \$ROOT/spice/biafad_folder.spice
+.include \$ROOT/spice/biafad_plates.spice
 .include \$ROOT/spice/biafad_sampler.spice
 .include \$ROOT/spice/biafad_clkgen.spice
 .param lsbf=[sim::lsbf] xcoarse=36
@@ -100,12 +101,15 @@ vd   VD 0 PWL([schedule $xs])
                 lappend lines t$side$f$s
             }
         }
-        append text "xf$f TOPP TOPN $lines $on A$f B$f VBN VCASC TRKB ENA AVDD 0 biafad_folder\n"
+        set gates {}
+        foreach side {P N} { for {set s 0} {$s < 10} {incr s} { lappend gates $side$f$s } }
+        append text "xf$f TOPP TOPN $lines $on $gates 0 biafad_plates\n"
     }
 
     append text "
-* interpolator and fine comparators, as in the core
-xint A0 B0 A1 B1 A2 B2 A3 B3 MA1 MB1 MA3 MB3 MA5 MB5 MA7 MB7 0 biafad_interp
+* drawn core and fine comparators, as in the converter
+xfcore [pairs P] [pairs N] VBN VCASC TRKB ENA A0 B0 A1 B1 A2 B2 A3 B3 MA1 MB1 MA3 MB3 MA5 MB5 MA7 MB7
++ AVDD 0 biafad_fcore
 xcf0 A0  B0  STRB F0 QF0 DF0 AVDD 0 biafad_sa
 xcf1 MA1 MB1 STRB F1 QF1 DF1 AVDD 0 biafad_sa
 xcf2 A1  B1  STRB F2 QF2 DF2 AVDD 0 biafad_sa

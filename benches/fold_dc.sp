@@ -6,7 +6,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include lib/cells.spice
 .include lib/sources.spice
-.include ../spice/biafad_folder.spice
+.include ../spice/biafad_plates.spice
 .include lib/fold_dc_circuit.spice
 
 .param vdd=1.8 vcm=1.1 lsbf=13.3m

@@ -99,7 +99,7 @@ proc sim::values {text} {
 proc sim::fold_dc {from to step} {
     return "
 .include \$ROOT/benches/lib/sources.spice
-.include \$ROOT/spice/biafad_folder.spice
+.include \$ROOT/spice/biafad_plates.spice
 .include \$ROOT/benches/lib/fold_dc_circuit.spice
 .param vcm=1.1 lsbf=[lsbf]
 .options sparse

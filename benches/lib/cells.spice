@@ -9,7 +9,8 @@
 .include ../../build/xschem/biafad_bootsw.spice
 .include ../../build/xschem/biafad_cslice.spice
 .include ../../build/xschem/biafad_fload.spice
-.include ../../build/xschem/biafad_fslice.spice
+.include ../../build/xschem/biafad_fpair.spice
+.include ../../build/xschem/biafad_fsamp.spice
 .include ../../build/xschem/biafad_gdly.spice
 .include ../../build/xschem/biafad_ginv1.spice
 .include ../../build/xschem/biafad_ginv16.spice
@@ -26,3 +27,4 @@
 .include ../../build/xschem/biafad_ladder.spice
 .include ../../build/xschem/biafad_sa.spice
 .include ../../build/xschem/biafad_sac.spice
+.include ../../spice/biafad_fcore.spice

@@ -40,7 +40,7 @@ bp08 tp08 T32 V='-(v(VX) - 32) * lsbf / 2'
 bn08 tn08 T07 V='+(v(VX) - 32) * lsbf / 2'
 bp09 tp09 T36 V='-(v(VX) - 32) * lsbf / 2'
 bn09 tn09 T03 V='+(v(VX) - 32) * lsbf / 2'
-xf0 0 0 tp00 tp01 tp02 tp03 tp04 tp05 tp06 tp07 tp08 tp09 tn00 tn01 tn02 tn03 tn04 tn05 tn06 tn07 tn08 tn09 GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON A0 B0 VBN VCASC TRKB ENA AVDD 0 biafad_folder
+xf0 0 0 tp00 tp01 tp02 tp03 tp04 tp05 tp06 tp07 tp08 tp09 tn00 tn01 tn02 tn03 tn04 tn05 tn06 tn07 tn08 tn09 GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON P00 P01 P02 P03 P04 P05 P06 P07 P08 P09 N00 N01 N02 N03 N04 N05 N06 N07 N08 N09 0 biafad_plates
 bp10 tp10 T01 V='-(v(VX) - 32) * lsbf / 2'
 bn10 tn10 T38 V='+(v(VX) - 32) * lsbf / 2'
 bp11 tp11 T05 V='-(v(VX) - 32) * lsbf / 2'
@@ -61,7 +61,7 @@ bp18 tp18 T33 V='-(v(VX) - 32) * lsbf / 2'
 bn18 tn18 T06 V='+(v(VX) - 32) * lsbf / 2'
 bp19 tp19 T37 V='-(v(VX) - 32) * lsbf / 2'
 bn19 tn19 T02 V='+(v(VX) - 32) * lsbf / 2'
-xf1 0 0 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON A1 B1 VBN VCASC TRKB ENA AVDD 0 biafad_folder
+xf1 0 0 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 0 biafad_plates
 bp20 tp20 T02 V='-(v(VX) - 32) * lsbf / 2'
 bn20 tn20 T37 V='+(v(VX) - 32) * lsbf / 2'
 bp21 tp21 T06 V='-(v(VX) - 32) * lsbf / 2'
@@ -82,7 +82,7 @@ bp28 tp28 T34 V='-(v(VX) - 32) * lsbf / 2'
 bn28 tn28 T05 V='+(v(VX) - 32) * lsbf / 2'
 bp29 tp29 T38 V='-(v(VX) - 32) * lsbf / 2'
 bn29 tn29 T01 V='+(v(VX) - 32) * lsbf / 2'
-xf2 0 0 tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tn20 tn21 tn22 tn23 tn24 tn25 tn26 tn27 tn28 tn29 GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON A2 B2 VBN VCASC TRKB ENA AVDD 0 biafad_folder
+xf2 0 0 tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tn20 tn21 tn22 tn23 tn24 tn25 tn26 tn27 tn28 tn29 GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON P20 P21 P22 P23 P24 P25 P26 P27 P28 P29 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 0 biafad_plates
 bp30 tp30 T03 V='-(v(VX) - 32) * lsbf / 2'
 bn30 tn30 T36 V='+(v(VX) - 32) * lsbf / 2'
 bp31 tp31 T07 V='-(v(VX) - 32) * lsbf / 2'
@@ -103,6 +103,6 @@ bp38 tp38 T35 V='-(v(VX) - 32) * lsbf / 2'
 bn38 tn38 T04 V='+(v(VX) - 32) * lsbf / 2'
 bp39 tp39 T39 V='-(v(VX) - 32) * lsbf / 2'
 bn39 tn39 T00 V='+(v(VX) - 32) * lsbf / 2'
-xf3 0 0 tp30 tp31 tp32 tp33 tp34 tp35 tp36 tp37 tp38 tp39 tn30 tn31 tn32 tn33 tn34 tn35 tn36 tn37 tn38 tn39 GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON A3 B3 VBN VCASC TRKB ENA AVDD 0 biafad_folder
-xint A0 B0 A1 B1 A2 B2 A3 B3 MA1 MB1 MA3 MB3 MA5 MB5 MA7 MB7 0 biafad_interp
+xf3 0 0 tp30 tp31 tp32 tp33 tp34 tp35 tp36 tp37 tp38 tp39 tn30 tn31 tn32 tn33 tn34 tn35 tn36 tn37 tn38 tn39 GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON GON P30 P31 P32 P33 P34 P35 P36 P37 P38 P39 N30 N31 N32 N33 N34 N35 N36 N37 N38 N39 0 biafad_plates
+xfcore P00 P01 P02 P03 P04 P05 P06 P07 P08 P09 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 P26 P27 P28 P29 P30 P31 P32 P33 P34 P35 P36 P37 P38 P39 N00 N01 N02 N03 N04 N05 N06 N07 N08 N09 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31 N32 N33 N34 N35 N36 N37 N38 N39 VBN VCASC TRKB ENA A0 B0 A1 B1 A2 B2 A3 B3 MA1 MB1 MA3 MB3 MA5 MB5 MA7 MB7 AVDD 0 biafad_fcore
 
