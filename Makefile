@@ -8,7 +8,7 @@ CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists encoder layout test signoff ramp crossed ci clean
+.PHONY: all netlists encoder layout layout-png test signoff ramp crossed ci clean
 
 all: netlists encoder layout
 
@@ -25,10 +25,20 @@ $(BUILD)/xschem/%.spice: xschem/%.sch scripts/netlist.tcl
 # Drawn core
 # ----------------------------------------------------------------------------
 
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT  := $(BUILD)/layout/biafad_fcore.gds
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT    := $(BUILD)/layout/biafad_fcore.gds
+LVS_CELLS := biafad_fpair biafad_fload biafad_interp
+LVS_NET   := $(patsubst %,$(BUILD)/lvs/%.spice,$(LVS_CELLS))
 
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(LVS_NET)
+
+# the layout picture of the README, committed; not made in CI
+layout-png: $(LAYOUT)
+	tclsh scripts/layout_png.tcl $(LAYOUT) biafad_fcore doc/fcore_layout.png
+
+# leaves of the drawn core without their wire estimates, for the match
+$(BUILD)/lvs/%.spice: xschem/%.sch scripts/netlist.tcl
+	tclsh scripts/netlist.tcl $< $(BUILD)/lvs lvs
 
 # Magic writes the generated device cells beside the layout, so it runs in
 # its own folder.

@@ -41,10 +41,8 @@ proc staircase {positions period lsb sign} {
 
 set nodes {v(xadc.TOPP) v(xadc.TOPN) v(sp) v(sn)}
 for {set k 0} {$k < 40} {incr k} { lappend nodes [format v(xadc.T%02d) $k] }
-foreach f {0 1 2 3} {
-    for {set s 0} {$s < 10} {incr s} {
-        lappend nodes v(xadc.xcore.xf$f.xs$s.VGP) v(xadc.xcore.xf$f.xs$s.VGN)
-    }
+for {set k 0} {$k < 40} {incr k} {
+    lappend nodes [format v(xadc.xcore.P%02d) $k] [format v(xadc.xcore.N%02d) $k]
 }
 for {set c 0} {$c < 9} {incr c} { lappend nodes v(xadc.xcoarse.GP$c) v(xadc.xcoarse.GN$c) }
 foreach {p n} {A0 B0 MA1 MB1 A1 B1 MA3 MB3 A2 B2 MA5 MB5 A3 B3 MA7 MB7} {
@@ -55,9 +53,7 @@ set wave [list v(xadc.STRB) v(xadc.PS)]
 foreach {p n} {A0 B0 MA1 MB1 A1 B1 MA3 MB3 A2 B2 MA5 MB5 A3 B3 MA7 MB7} {
     lappend wave v(xadc.xcore.$p) v(xadc.xcore.$n)
 }
-foreach f {0 1 2 3} {
-    for {set s 0} {$s < 10} {incr s} { lappend wave v(xadc.xcore.xf$f.xs$s.VS) }
-}
+for {set k 0} {$k < 40} {incr k} { lappend wave v(xadc.xcore.xfcore.[sim::pair_net $k VS]) }
 
 set debug {}
 foreach name {F0 F1 F2 F3 F4 F5 F6 F7 C0 C1 C2 C3 C4 C5 C6 C7 C8} { lappend debug v(xadc.$name) }

@@ -1,4 +1,4 @@
-* fold_dc: DC sweep of the four folders and the interpolator (schematic)
+* fold_dc: DC sweep of the four folders and the interpolator
 * ============================================================================
 * fold_dc.sp   folder and interpolator crossings by DC sweep
 * ============================================================================

@@ -551,3 +551,69 @@ e3cd58d (schematic):
    13 bad steps against 4 and 5, with the fine code running backwards
    below x = 4. Not kept, so ``comp_resolve`` stays open at ss_hot until
    the longer cascode has the headroom that the range ends need.
+
+25. The drawn core (open)
+=========================
+
+The folder-and-interpolator core is drawn by ``layout/biafad_fcore.tcl`` in
+Magic, with every device taken from the kit's generators and every wire
+drawn by the script. Each folder is a row of ten pair columns 20 um wide,
+an eleventh column for its offset tail and its load at the row's end. The
+interpolator stands right of the four loads. A pair is one diffusion of ten
+fingers of 30 by 0.25 um, ABBA along its four drain strips, with a dummy
+finger at each end whose gate, drain and source sit on the pair's source,
+and a substrate tap strip on each side. The tails, their resistors and
+their power-down switches form one array under the pairs of each row. Gate
+lines come in on metal4 from the bottom edge for folders 0 and 1 and from
+the top edge for folders 2 and 3, P and N mirrored about the column's
+centre. The core measures 95,713 um², passes DRC and LVS in its own
+configuration, and the planted fault ``offset_tail_on_xa`` fails that LVS.
+
+The first drawing had 34 fingers of 7.5 um a pair. Its extraction held
+1,600 devices against 248 in the schematic, and the folder DC sweep ran
+seven times slower than on the schematic. With ten fingers of 30 um the
+extraction holds 640 devices and the sweep takes 9.7 minutes against 3.4
+(``fold_dc`` at tt, extracted and schematic). It gives 63 crossings, a worst
+error of 0.080 LSB and a least slope of 6.92 mV per LSB, against 0.081 LSB
+and 6.99 mV per LSB on the schematic, so the drawn core is right at DC.
+
+On the extraction the typical ramp fails. The first full run missed 25
+codes with 10 bad steps (``ramp`` at tt, extracted, commit ae45245). A
+clocked staircase at tt (signoff's ramp deck with a staircase input, x = 1
+to 8, 12, 32 and 56 to 63, the fine signals, comparator outputs and pair
+gates saved) showed where. Schematic and extraction hold the same gate
+differences at the sampling instant, but at the strobe the extraction's are
+3.3 to 5 % smaller, from the drawn gate wiring, and the fine signals'
+hold transient (the range-end pairs' sources falling about 0.22 V at the
+tail current) runs about 0.6 ns later. At the strobe the fine signals near
+both range ends are then still 8 to 12 mV from where the schematic has
+them, and x = 1 to 6 all read code 6.
+
+Attempts, each the staircase at tt on the extraction unless a ramp is named:
+
+1. Gate straps cut to the fingers they join, A's gates joined 6 um from
+   B's, fine-signal lines 2.4 um apart: gate wiring from 24 to 16 fF, P to
+   N coupling from 7.2 to 2.6 fF, gate differences 3.3 % low instead of
+   5 %. x = 1 to 6 still read 6.
+2. Metal1 only over the middle 6 um of each source and drain strip, which
+   took the pair source's wiring from 50 to 33 fF: x = 1 and 2 read 5.
+3. The same layout in a full ramp (``ramp`` at tt, extracted, this
+   layout): see the pending list for its figures.
+
+Two diagnostic variants of the extracted netlist, not kept, bound the
+cause. With the core's wiring capacitance removed the staircase read x = 1
+to 8 as codes 1 to 8, so the devices as drawn are right and the wiring as
+a whole is the cause; removing any one class of it (pair sources, gates,
+drain lines or fine nodes) moved x = 1 from code 5 to 3. Tails of 45 uA
+with loads, interpolator and degeneration scaled to match moved x = 1 to
+code 3 at 1.2 mW more.
+
+The hold phase has no margin left for real wiring: the range-end pairs'
+sources (note 23, review rows R16 and R28) settle too late, and every
+femtofarad the drawing adds delays them further. The core therefore stays
+drawn and checked in its own configuration, while the locked rows still
+run on its schematic with the first cut's wire estimates, which the
+extraction shows to be several times low (gates 4 fF against 15 to 22,
+pair source 5 fF against 33, drain lines 30 fF against 177, fine nodes
+8 fF against 46). The folder's second cut has to leave the hold phase that
+margin before the extraction can replace the schematic.

@@ -61,6 +61,14 @@ proc place {cell name x y} {
     select clear
 }
 
+# vertical substrate tap strip on AVSS metal1, centred on x
+proc vtap {x y0 y1} {
+    rect metal1 [expr {$x - 0.3}] $y0 [expr {$x + 0.3}] $y1
+    box [i [expr {$x - 0.15}]] [i [expr {$y0 + 0.3}]] [i [expr {$x + 0.15}]] [i [expr {$y1 - 0.3}]]
+    sky130::subconn_draw
+    rect viali [expr {$x - 0.085}] [expr {$y0 + 0.5}] [expr {$x + 0.085}] [expr {$y1 - 0.5}]
+}
+
 proc label_port {name layer x y} {
     box [i $x] [i $y] [i $x] [i $y]
     label $name c $layer
@@ -74,45 +82,70 @@ proc label_port {name layer x y} {
 # tail, then its load. The interpolator stands right of the loads.
 
 set pitch     20.0
-set row       51.0
-set pair_y    40.0
-set xa_y      48.0
-set xb_y      49.2
+set row       73.0
+set pair_y    51.5
+set xa_y      70.0
+set xb_y      71.2
 set vbn_y     30.2
 set ena_y     7.4
 set load_x    [expr {11 * $pitch}]
 set interp_x  [expr {$load_x + 30}]
-set core_top  204.0
+set core_top  292.0
 
-# ABBA along the pair's drain strips, so both devices share one centroid
-set drains {A B B A A B B A A B B A A B B A}
+# Ten fingers of 30 by 0.25, ABBA along the drain strips so both devices
+# share one centroid. Few wide fingers keep the extracted core's device count
+# near the schematic's: per-finger devices made the DC sweep seven times
+# slower.
+set fingers   10
+set finger_w  30.0
+set drains    {A B B A}
 
 # gate lines: rows 0 and 1 from the bottom edge, 2 and 3 from the top;
 # rows 1 and 2 cross a neighbour on the outer pair of tracks
-proc gate_track {f} { return [expr {$f == 1 || $f == 2 ? 2.4 : 0.8}] }
+proc gate_track {f} { return [expr {$f == 1 || $f == 2 ? 7.0 : 3.0}] }
+
+# interpolator lines: folder outputs, then midpoints, 2.4 apart
+proc folder_line {net} {
+    global interp_x folder_lines
+    return [expr {$interp_x + 2.4 * [lsearch $folder_lines $net]}]
+}
 
 # ----------------------------------------------------------------------------
 # Pair cell
 # ----------------------------------------------------------------------------
-# Thirty-four fingers of 7.5 by 0.25 on one diffusion: a dummy finger at each
-# end with gate, drain and source on VS, and thirty-two fingers sharing the
-# source strips. Finger j has its gate contact on top when j is even.
+# One diffusion: a dummy finger at each end with gate, drain and source on
+# VS, and the pair's fingers sharing the source strips. Finger j has its gate
+# contact on top when j is even. Tap strips on both sides hold the substrate.
 
 proc draw_pair {} {
-    global pair_y drains
-    set y $pair_y
-    device sky130_fd_pr__nfet_01v8_lvt dev 10 $y w 7.5 l 0.25 nf 34 guard 0 full_metal 1
+    global pair_y drains fingers finger_w
+    set y  $pair_y
+    set hh [expr {$finger_w / 2.0}]
+    set mid [expr {$fingers / 2.0}]
+    # metal1 only over the middle 6 um of each strip: full-length strips
+    # coupled 17 fF from each drain to VS and slowed the source in hold
+    device sky130_fd_pr__nfet_01v8_lvt dev 10 $y w $finger_w l 0.25 nf $fingers guard 0 full_metal 1 \
+        viasrc 20 viadrn 20
+    vtap 6.0 33.0 [expr {$y + $hh + 2.2}]
+    vtap 14.0 33.0 [expr {$y + $hh + 2.2}]
 
     # straps: gates above and below, source and drains across the middle
-    foreach {net sy} [list ga_b -5.0 gb_b -5.8 ga_t 5.0 gb_t 5.8 vs 0.0 da 1.8 db -1.8] {
-        hwire metal2 0.6 19.4 [expr {$y + $sy}] [expr {$net in {vs da db} ? 0.4 : 0.3}]
+    set gap_a [expr {$hh + 1.25}]
+    set gap_b [expr {$hh + 2.05}]
+    # Each strap runs only over the fingers it joins, and A's gates are
+    # joined on the left, B's on the right, to keep the floating gates'
+    # wiring and their coupling to each other small.
+    foreach {net sy x0 x1 w} [list ga_b -$gap_a 7.0 12.05 0.3  gb_b -$gap_b 9.0 13.0 0.3 \
+                                   ga_t  $gap_a 7.0 12.05 0.3  gb_t  $gap_b 9.0 13.0 0.3 \
+                                   vs 0.0 7.1 12.9 0.4  da 1.8 5.0 12.0 0.4  db -1.8 8.0 15.0 0.4] {
+        hwire metal2 $x0 $x1 [expr {$y + $sy}] $w
         set strap($net) [expr {$y + $sy}]
     }
 
     # source strips, outer strips included
-    for {set s 0} {$s <= 34} {incr s} {
-        set x [expr {10 + ($s - 17) * 0.54}]
-        if {$s % 2 == 1 || $s == 0 || $s == 34} {
+    for {set s 0} {$s <= $fingers} {incr s} {
+        set x [expr {10 + ($s - $mid) * 0.54}]
+        if {$s % 2 == 1 || $s == 0 || $s == $fingers} {
             via1 $x $strap(vs)
         } else {
             set dev [lindex $drains [expr {$s / 2 - 1}]]
@@ -121,28 +154,34 @@ proc draw_pair {} {
     }
 
     # gates by finger
-    for {set j 2} {$j <= 33} {incr j} {
-        set x [expr {10 + ($j - 17.5) * 0.54}]
+    for {set j 2} {$j < $fingers} {incr j} {
+        set x [expr {10 + ($j - $mid - 0.5) * 0.54}]
         set dev [string tolower [lindex $drains [expr {$j / 2 - 1}]]]
         if {$j % 2 == 0} {
-            set to $strap(g${dev}_t); vwire metal1 $x [expr {$y + 3.91}] [expr {$to + 0.16}] 0.32
+            set to $strap(g${dev}_t); vwire metal1 $x [expr {$y + $hh + 0.16}] [expr {$to + 0.16}] 0.32
         } else {
-            set to $strap(g${dev}_b); vwire metal1 $x [expr {$to - 0.16}] [expr {$y - 3.91}] 0.32
+            set to $strap(g${dev}_b); vwire metal1 $x [expr {$to - 0.16}] [expr {$y - $hh - 0.16}] 0.32
         }
         via1 $x $to
     }
 
     # dummy gates to their outer strips
-    rect metal1 0.705 [expr {$y - 4.14}] 1.10 [expr {$y - 3.60}]
-    rect metal1 18.90 [expr {$y + 3.60}] 19.295 [expr {$y + 4.14}]
+    set left  [expr {10 - $mid * 0.54}]
+    set right [expr {10 + $mid * 0.54}]
+    rect metal1 [expr {$left - 0.115}] [expr {$y - $hh - 0.39}] [expr {$left + 0.28}] [expr {$y - $hh + 0.15}]
+    rect metal1 [expr {$left - 0.115}] [expr {$y - $hh - 0.39}] [expr {$left + 0.115}] [expr {$y - 2.9}]
+    rect metal1 [expr {$right - 0.28}] [expr {$y + $hh - 0.15}] [expr {$right + 0.115}] [expr {$y + $hh + 0.39}]
+    rect metal1 [expr {$right - 0.115}] [expr {$y + 2.9}] [expr {$right + 0.115}] [expr {$y + $hh + 0.39}]
 
-    # vertical joins: gates A at 9.2, B at 10.8, drains at 5 and 15, source at 10
-    vwire metal3 9.2  $strap(ga_b) $strap(ga_t) 0.3
-    via2 9.2 $strap(ga_b); via2 9.2 $strap(ga_t)
-    vwire metal3 10.8 $strap(gb_b) $strap(gb_t) 0.3
-    via2 10.8 $strap(gb_b); via2 10.8 $strap(gb_t)
-    via2 5.0 $strap(da); vwire metal3 5.0 $strap(da) 49.5 0.3
-    via2 15.0 $strap(db); vwire metal3 15.0 $strap(db) 49.5 0.3
+    # vertical joins: gates A at 7, B at 13, drains at 5 and 15, source at 10
+    vwire metal3 7.0 $strap(ga_b) $strap(ga_t) 0.3
+    via2 7.0 $strap(ga_b); via2 7.0 $strap(ga_t)
+    vwire metal3 13.0 $strap(gb_b) $strap(gb_t) 0.3
+    via2 13.0 $strap(gb_b); via2 13.0 $strap(gb_t)
+    global xb_y
+    set top [expr {$xb_y + 0.3}]
+    via2 5.0 $strap(da); vwire metal3 5.0 $strap(da) $top 0.3
+    via2 15.0 $strap(db); vwire metal3 15.0 $strap(db) $top 0.3
     via2 10.0 $strap(vs)
 }
 
@@ -201,7 +240,7 @@ proc draw_row {f} {
     set x1 $load_x
 
     taprail 0 $x1 $y0
-    taprail 0 [expr {$x1 + 24}] [expr {$y0 + 32.0}]
+    taprail 0 $x1 [expr {$y0 + 32.0}]
     hwire metal2 0 $x1 [expr {$y0 + $vbn_y}] 0.4
     hwire metal2 0 $x1 [expr {$y0 + $ena_y}] 0.4
     hwire metal2 0 [expr {$x1 + 6.8}] [expr {$y0 + $xa_y}] 0.6
@@ -229,9 +268,10 @@ proc draw_row {f} {
     }
 
     # load, outputs across to the interpolator's lines
-    place biafad_fcore_load l$f $x1 $y0
-    foreach {net x y} [list A$f 9.5 20.0 B$f 16.5 21.5] {
-        set line [expr {$interp_x + 1.2 * [lsearch $folder_lines $net]}]
+    set yl [expr {$y0 + $xa_y - 48.0}]
+    place biafad_fcore_load l$f $x1 $yl
+    foreach {net x y} [list A$f 9.5 [expr {$yl - $y0 + 20.0}] B$f 16.5 [expr {$yl - $y0 + 21.5}]] {
+        set line [folder_line $net]
         via2 [expr {$x1 + $x}] [expr {$y0 + $y}]
         hwire metal2 [expr {$x1 + $x}] $line [expr {$y0 + $y}] 0.3
         via2 $line [expr {$y0 + $y}]
@@ -251,15 +291,12 @@ proc draw_row {f} {
         set k [format %02d [expr {10 * $f + $s}]]
         set yg [expr {$y0 + $pair_y}]
         set d [gate_track $f]
-        if {$d > 1} {
-            hwire metal3 [expr {$x0 + 10 - $d}] [expr {$x0 + 9.2}] $yg 0.3
-            hwire metal3 [expr {$x0 + 10.8}] [expr {$x0 + 10 + $d}] $yg 0.3
-        }
         set edge [expr {$f < 2 ? 0 : $core_top}]
         set pin  [expr {$f < 2 ? 0.3 : $core_top - 0.3}]
-        foreach {net x} [list P$k [expr {$x0 + 10 - $d}] N$k [expr {$x0 + 10 + $d}]] {
-            via3 $x $yg
-            vwire metal4 $x $edge $yg 0.4
+        foreach {net x xj} [list P$k [expr {$x0 + 10 - $d}] [expr {$x0 + 7.0}] N$k [expr {$x0 + 10 + $d}] [expr {$x0 + 13.0}]] {
+            via3 $xj $yg
+            hwire metal4 [expr {min($x, $xj) - 0.15}] [expr {max($x, $xj) + 0.15}] $yg 0.3
+            vwire metal4 $x $edge $yg 0.3
             label_port $net metal4 $x $pin
         }
     }
@@ -269,11 +306,15 @@ proc draw_row {f} {
 # Load cell
 # ----------------------------------------------------------------------------
 # Cascodes MCA and MCB (four fingers of 5 by 0.15), loads RLA and RLB
-# (1.41 by 13.3), and the output short MSH in its own n-well. Vertical lines:
+# (1.41 by 13.3), and the output short MSH in its own n-well. The cell is
+# drawn with its bus heights at 48 and 49.2 and moved to the row's. Vertical
+# lines:
 # OUTA 9.5, VCASC 13, OUTB 16.5, AVDD 22, TRKB 5, from the cell's left edge.
 
 proc draw_load {} {
-    global xa_y xb_y
+    set xa_y 48.0
+    set xb_y 49.2
+    taprail 0 24 32.0
     device sky130_fd_pr__nfet_01v8_lvt mca 8 41 w 5 l 0.15 nf 4 guard 0 full_metal 1
     device sky130_fd_pr__nfet_01v8_lvt mcb 18 41 w 5 l 0.15 nf 4 guard 0 full_metal 1
     device sky130_fd_pr__res_high_po_1p41 rla 10 20 w 1.41 l 13.3 guard 0
@@ -340,7 +381,8 @@ proc draw_load {} {
 # ----------------------------------------------------------------------------
 # Eight strings of two resistors, staggered by 0.6 so that every string's
 # lines run on a height of their own. Folder outputs come down eight lines
-# on the left, midpoints leave on eight lines on the right.
+# on the left, midpoints leave on eight lines on the right, 2.4 apart so
+# that neighbouring fine signals couple little.
 
 set strings {A0 MA1 A1  B0 MB1 B1  A1 MA3 A2  B1 MB3 B2  A2 MA5 A3  B2 MB5 B3  A3 MA7 B0  B3 MB7 A0}
 set folder_lines {A0 B0 A1 B1 A2 B2 A3 B3}
@@ -348,12 +390,12 @@ set folder_lines {A0 B0 A1 B1 A2 B2 A3 B3}
 proc draw_interp {x0 top} {
     global strings folder_lines
     foreach net $folder_lines {
-        set line($net) [expr {$x0 + 1.2 * [lsearch $folder_lines $net]}]
-        vwire metal3 $line($net) 0 $top 0.4
+        set line($net) [folder_line $net]
+        vwire metal3 $line($net) 40.0 $top 0.3
     }
     set n 0
     foreach {from mid to} $strings {
-        set x [expr {$x0 + 12 + 4.0 * $n}]
+        set x [expr {$x0 + 22 + 4.0 * $n}]
         set y [expr {60 + 0.6 * $n}]
         device sky130_fd_pr__res_high_po_1p41 ri${n}a $x $y w 1.41 l 13.3 guard 0
         device sky130_fd_pr__res_high_po_1p41 ri${n}b $x [expr {$y + 18}] w 1.41 l 13.3 guard 0
@@ -363,10 +405,10 @@ proc draw_interp {x0 top} {
         via1 $x $yf; hwire metal2 $line($from) $x $yf 0.3; via2 $line($from) $yf
         set yt [expr {$y + 25.65}]
         via1 $x $yt; hwire metal2 $line($to) $x $yt 0.3; via2 $line($to) $yt
-        set xm [expr {$x0 + 46 + 1.2 * $n}]
+        set xm [expr {$x0 + 56 + 2.4 * $n}]
         set ym [expr {$y + 9.0}]
         via1 $x $ym; hwire metal2 $x $xm $ym 0.3; via2 $xm $ym
-        vwire metal3 $xm $ym $top 0.4
+        vwire metal3 $xm $ym $top 0.3
         label_port $mid metal3 $xm [expr {$top - 0.3}]
         incr n
     }

@@ -2,9 +2,15 @@
 # ============================================================================
 # netlist.tcl   xschem leaf schematic to SPICE subcircuit
 # ============================================================================
-# usage: tclsh scripts/netlist.tcl CELL.sch OUTDIR
+# usage: tclsh scripts/netlist.tcl CELL.sch OUTDIR [lvs]
+# With lvs the estimates marked lvs_ignore are left out, for layout matching.
 
-lassign $argv schematic outdir
+lassign $argv schematic outdir mode
+set settings {set undo_type memory}
+if {$mode eq "lvs"} { append settings "; set lvs_ignore 1" } elseif {$mode ne ""} {
+    puts stderr "netlist.tcl: unknown mode $mode"
+    exit 2
+}
 set cell [file rootname [file tail $schematic]]
 file mkdir $outdir
 
@@ -15,7 +21,7 @@ set env(HOME) $home
 set rc [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
 
 set raw [file join $outdir $cell.xschem.spice]
-exec xschem -n -s -q -x --rcfile $rc --tcl {set undo_type memory} \
+exec xschem -n -s -q -x --rcfile $rc --tcl $settings \
     -o $outdir -N [file tail $raw] $schematic 2>@1
 
 # the top level is written commented out, as **.subckt with *+ lines

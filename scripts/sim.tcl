@@ -37,6 +37,21 @@ proc sim::header {} {
 
 proc sim::vdd {} { return [setting VDD 1.8] }
 
+# A net inside pair slice k of the drawn core. The extracted core is flat and
+# names the net xpNN_net; the schematic keeps the slice as instance xpNN.
+proc sim::pair_net {k net {netlist ""}} {
+    global env
+    if {$netlist eq "" && [info exists env(SIGNOFF_NETLIST)]} { set netlist $env(SIGNOFF_NETLIST) }
+    set slice [format xp%02d $k]
+    if {$netlist eq ""} { return $slice.$net }
+    set in [open $netlist]
+    set text [read $in]
+    close $in
+    if {![regexp {\.subckt\s+biafad_fcore\M} $text]} { error "$netlist: no biafad_fcore" }
+    if {[regexp -nocase "\\m${slice}_$net\\M" $text]} { return [string tolower ${slice}_$net] }
+    return $slice.$net
+}
+
 # ladder step at the pair gates: 0.6 V over 39 units, two ends of 2.75
 # units, the power-down switches and the bench references' 10 ohm
 proc sim::lsbf {} { return 13.3e-3 }

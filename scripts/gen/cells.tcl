@@ -34,7 +34,6 @@ sampling_pair 14 12f "400 fF, alpha 0.77" "tau 0.2 ns, own p-well" "400 fF, alph
 save xschem/biafad_fsamp.sch
 
 # ---------------------------------------------------------------- fpair
-# Drawn in the core: no wire estimates here, the extraction carries them.
 hdr "biafad_fpair.sch   folder pair slice, pair and degenerated tail"
 set x -400
 foreach {k net} {ipin VGP ipin VGN iopin OUTA iopin OUTB ipin VBN ipin ENA iopin AVSS} {
@@ -42,13 +41,13 @@ foreach {k net} {ipin VGP ipin VGN iopin OUTA iopin OUTB ipin VBN ipin ENA iopin
 }
 fet nfet_01v8_lvt M1 100 120 OUTA VGP VS AVSS 120 0.25 "WL 30 um2, gm/Id 25"
 fet nfet_01v8_lvt M2 300 120 OUTB VGN VS AVSS 120 0.25
+cap CWS 450 120 VS AVSS 5f "source wire estimate"
 fetn nfet_01v8 MT 200 300 VS VBN VT AVSS 10 1 2 "30 uA, matched by RD; saturated down to VS 0.45 V"
 res RD 220 450 VT VD AVSS 1.41 25 "6 kohm, 0.18 V drop"
 fet nfet_01v8 MPD 200 600 VD ENA AVSS AVSS 2 0.15 "power-down switch"
 save xschem/biafad_fpair.sch
 
 # ---------------------------------------------------------------- fload
-# Drawn in the core, as are the pair slices and the interpolator.
 hdr "biafad_fload.sch   folder cascodes, loads, offset current, output short"
 set x -400
 foreach {k net} {iopin XA iopin XB iopin OUTA iopin OUTB ipin VCASC ipin TRKB ipin VBN ipin ENA iopin AVDD iopin AVSS} {
@@ -59,6 +58,10 @@ res RLB -100 -150 AVDD OUTB AVSS 1.41 13.3
 fet pfet_01v8 MSH 100 -150 OUTB TRKB OUTA AVDD 10 0.15 "output short, 150 ohm"
 fet nfet_01v8_lvt MCA -300 50 OUTA VCASC XA AVSS 20 0.15 "165 uA, isolates pair drains"
 fet nfet_01v8_lvt MCB -100 50 OUTB VCASC XB AVSS 20 0.15
+cap CXA -300 200 XA AVSS 30f "drain line wire estimate"
+cap CXB -100 200 XB AVSS 30f "drain line wire estimate"
+cap COA 100 50 OUTA AVSS 8f "output wire estimate"
+cap COB 250 50 OUTB AVSS 8f "output wire estimate"
 # offset current, a copy of the slice tail
 fetn nfet_01v8 MT 400 150 XB VBN VT AVSS 10 1 2 "one tail, cancels the even-pair offset"
 res RD 420 300 VT VD AVSS 1.41 25
@@ -76,6 +79,7 @@ foreach {from mid to} {A0 MA1 A1 B0 MB1 B1 A1 MA3 A2 B1 MB3 B2 A2 MA5 A3 B2 MB5 
     set i [expr {($x+400)/50}]
     res R${i}a $x -100 $from $mid AVSS 1.41 13.3 [expr {$i==0 ? "3.3 kohm, string two loads: settles in 0.65 ns" : ""}]
     res R${i}b $x 50 $mid $to AVSS 1.41 13.3
+    cap CM$i $x 200 $mid AVSS 8f
     incr x 50
 }
 note -400 300 "folder 3 joins folder 0 with its output swapped"

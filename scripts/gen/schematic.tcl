@@ -78,9 +78,11 @@ proc mim {name x y top bottom w l {why ""}} {
     lab $x [expr {$y-30}] $top; lab $x [expr {$y+30}] $bottom
     if {$why ne ""} {note [expr {$x+20}] [expr {$y-10}] $why}
 }
+# wire and junction estimates; lvs_ignore leaves them out of the netlists
+# that a drawn layout is matched against
 proc cap {name x y p m value {why ""}} {
     global out
-    append out "C {capa.sym} $x $y 0 0 {name=$name m=1 value=$value footprint=1206 device=\"ceramic capacitor\"}\n"
+    append out "C {capa.sym} $x $y 0 0 {name=$name m=1 value=$value footprint=1206 device=\"ceramic capacitor\" lvs_ignore=open}\n"
     lab $x [expr {$y-30}] $p; lab $x [expr {$y+30}] $m
     if {$why ne ""} {note [expr {$x+20}] [expr {$y-10}] $why}
 }

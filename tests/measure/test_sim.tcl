@@ -27,4 +27,23 @@ set vector "Error: no such vector xadc.vcm\nError: measure  d1  trig(TARG) : out
 check "other errors still fail" {[sim::bad_lines $vector 1] eq {{Error: no such vector xadc.vcm}}}
 check "clean log has none" {[llength [sim::bad_lines "d1 = 1e-9\nNote: done\n" 0]] == 0}
 
+# pair nets: flat extracted core against the schematic's slice instances
+set dir [file join $root build tests sim]
+file mkdir $dir
+proc netlist {name text} {
+    global dir
+    set path [file join $dir $name]
+    set out [open $path w]; puts $out $text; close $out
+    return $path
+}
+set flat [netlist flat.spice ".subckt biafad_fcore P00 N00 AVSS\nX0 xa0 P00 xp00_vs AVSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25\nX1 xa0 P07 xp07_vs AVSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25\n.ends"]
+set tree [netlist tree.spice ".subckt biafad_fcore P00 N00 AVSS\nxp00 P00 N00 XB0 XA0 VBN ENA AVSS biafad_fpair\n.ends"]
+set other [netlist other.spice ".subckt biafad_core TOPP TOPN\n.ends"]
+check "extracted core is flat" {[sim::pair_net 0 VS $flat] eq "xp00_vs"}
+check "slice number kept" {[sim::pair_net 7 VS $flat] eq "xp07_vs"}
+check "schematic core keeps the slice" {[sim::pair_net 0 VS $tree] eq "xp00.VS"}
+check "a slice missing from the flat netlist is not invented" {[sim::pair_net 12 VS $flat] eq "xp12.VS"}
+fails "netlist without the core" { sim::pair_net 0 VS $other }
+fails "missing netlist" { sim::pair_net 0 VS [file join $dir none.spice] }
+
 finish
