@@ -578,10 +578,11 @@ error of 0.080 LSB and a least slope of 6.92 mV per LSB, against 0.081 LSB
 and 6.99 mV per LSB on the schematic, so the drawn core is right at DC.
 
 On the extraction the typical ramp fails. The first full run missed 25
-codes with 10 bad steps (``ramp`` at tt, extracted, commit ae45245). A
-clocked staircase at tt (signoff's ramp deck with a staircase input, x = 1
-to 8, 12, 32 and 56 to 63, the fine signals, comparator outputs and pair
-gates saved) showed where. Schematic and extraction hold the same gate
+codes with 10 bad steps (``ramp`` at tt, extracted, the ten-finger drawing
+before attempt 1 below, not committed). A clocked staircase at tt
+(signoff's ramp deck with a staircase input, x = 1 to 8, 12, 32 and 56 to
+63, the fine signals, comparator outputs and pair gates saved) showed
+where. Schematic and extraction hold the same gate
 differences at the sampling instant, but at the strobe the extraction's are
 3.3 to 5 % smaller, from the drawn gate wiring, and the fine signals'
 hold transient (the range-end pairs' sources falling about 0.22 V at the
@@ -597,8 +598,9 @@ Attempts, each the staircase at tt on the extraction unless a ramp is named:
    5 %. x = 1 to 6 still read 6.
 2. Metal1 only over the middle 6 um of each source and drain strip, which
    took the pair source's wiring from 50 to 33 fF: x = 1 and 2 read 5.
-3. The same layout in a full ramp (``ramp`` at tt, extracted, this
-   layout): see the pending list for its figures.
+3. The layout of attempt 2 in a full ramp (``ramp`` at tt, extracted,
+   commit 180880c): 21 missing codes and 11 bad steps, against 25 and 10
+   before attempt 1.
 
 Two diagnostic variants of the extracted netlist, not kept, bound the
 cause. With the core's wiring capacitance removed the staircase read x = 1

@@ -7,9 +7,11 @@ and has a power-down with a defined wake-up. Every analog block is at
 transistor level and the encoder is SystemVerilog run in ngspice. On its
 ramp at the typical corner the converter reaches every code with no bad
 step, and so does the slow, cold corner; the slow, hot corner skips codes 1,
-3, 60 and 62, and the fast, hot corner the two codes at each end. No block
-is drawn yet, and the real-number model and the encoder's flow are not
-built.
+3, 60 and 62, and the fast, hot corner the two codes at each end. The
+folder-and-interpolator core is drawn in Magic and passes DRC and LVS, but
+on its extraction the typical ramp still misses codes, so the converter's
+rows run on the core's schematic (section 3). The real-number model and the
+encoder's flow are not built.
 
 ## 1. Block diagram
 
@@ -28,14 +30,11 @@ The signal path is shown below.
 The table below holds every row of the specification and of the design
 review with its limit, its worst value, the corner of that value and its
 status. All figures come from one whole `signoff run signoff/biafad.toml` of
-commit d51a348 on a clean clone (the rehearsal of `.ci/run`). That run
-ended SIGNOFF FAIL only because three rows it met (r4_coarse, r13_hold_cm,
-r17_tap_drift) still stood in `signoff/pending`; they are removed, and no
-circuit changed after it. Every transistor figure is from the schematic
-with junction areas and estimated wire loads; nothing is extracted yet and
-the model is not built. Rows that are not met stand in `signoff/pending` with their
-reasons. The table is written by `tclsh scripts/results.tcl` from that
-run's `spec/table.md`.
+commit 5aefcc5 on a clean clone (the rehearsal of `.ci/run`). Every
+transistor figure is from the schematic with junction areas and estimated
+wire loads, the core's included (section 3); the model is not built. Rows
+that are not met stand in `signoff/pending` with their reasons. The table
+is written by `tclsh scripts/results.tcl` from that run's `spec/table.md`.
 
 | Row | Figure | Limit | Worst | Unit | Corner | Status |
 |---|---|---|---|---|---|---|
@@ -43,7 +42,7 @@ run's `spec/table.md`.
 | function_corners | Ramp steps that are neither 0 nor +1 code, 100 MS/s, every corner (transistors) | at most 0 | 5 | steps | ss_hot | missed on the schematic |
 | every_code | Missing codes on a ramp of two conversions per code, 100 MS/s, every corner (transistors) | at most 0 | 4 | codes | ss_hot | missed on the schematic |
 | every_code_125 | Missing codes on a ramp of two conversions per code, 125 MS/s, every corner (transistors) | at most 0 | 12 | codes | ss_hot | missed on the schematic (stretch) |
-| zc_sigma | Zero-crossing error sigma, folder, interpolator and fine comparators, no trim (schematic, Monte Carlo) | at most 0.2 | 20.236 | LSB | ss_hot, mean of 20 samples | missed on the schematic |
+| zc_sigma | Zero-crossing error sigma, folder, interpolator and fine comparators, no trim (schematic, Monte Carlo) | at most 0.2 | 10.494 | LSB | ss_hot, mean of 20 samples | missed on the schematic |
 | comp_resolve | Fine comparator resolving a quarter-LSB overdrive with its folder load (transistors) | at most 3 | 10 | ns | ss_hot | missed on the schematic |
 | power | Power at 100 MS/s, supply and references (transistors) | at most 5 | 6.6457 | mW | tt | missed on the schematic |
 | pd_current | Analog supply current in power-down (transistors) | at most 2 | 0.25582 | uA | ff_hot | met on the schematic |
@@ -76,11 +75,50 @@ run's `spec/table.md`.
 | r11_stress | R11: largest terminal-to-terminal voltage of a sampler device (schematic) | at most 2.1 | 2.0874 | V | ff_hot | met on the schematic |
 | s1_residual | S1: input residual at the sampling instant after full-scale steps (schematic) | at most 0.1 | 4.526 | LSB | ss_cold | missed on the schematic |
 
-## 3. Use
+That run ended SIGNOFF FAIL on its faults check alone, whose patch
+`booster_standard_pmos` no longer applied to the booster schematic once
+every estimate carried `lvs_ignore`. The patch was rewritten for the new
+schematic; its check is reported in section 6.
+
+## 3. Drawn core
+
+The four folders and the interpolator are one cell, `biafad_fcore`, drawn
+by `layout/biafad_fcore.tcl` in Magic from the kit's device generators.
+Each folder is a row of ten pair columns with their tails below them, an
+offset tail and the folder's load; the interpolator stands right of the
+loads. Each pair is one diffusion of ten fingers, ABBA along its drain
+strips, with a dummy finger at each end. The figure below is written by
+`make layout-png`.
+
+![biafad_fcore layout](doc/fcore_layout.png)
+
+The core's own configuration, `signoff/biafad_fcore.toml`, checks it with
+the kit's KLayout deck and Magic's full rules, matches it with netgen,
+extracts it (capacitance only) and runs the folder DC sweep on the
+extraction at three corners. The planted fault `offset_tail_on_xa` joins
+each folder's offset tail to the wrong drain line, and LVS must fail on it.
+The table below is from its whole `signoff run` (SIGNOFF PASS) in the clean
+clone of commit 5aefcc5 that the rehearsal of section 6 used. It also
+measured the core's area, 95,713 um².
+
+| Row | Figure | Limit | Worst | Unit | Corner | Status |
+|---|---|---|---|---|---|---|
+| core_crossings | Fine-signal crossings inside the range, DC sweep of the drawn core (extracted) | at least 63 | 63 | crossings | tt | met on the extracted core at tt, ss_hot and ff_hot |
+
+The extraction is not yet in the converter's configuration. On it the
+typical ramp misses 21 codes with 11 bad steps, because the drawn wiring
+slows the hold phase, whose range-end pairs already settle late on the
+schematic (design notes, 25). The converter's rows therefore still run on
+the core's schematic, with the first cut's wire estimates, which the
+extraction shows several times low. The item stands in `signoff/pending`
+as `drawn_core`.
+
+## 4. Use
 
 The project needs the machine's ngspice 45 (with d_cosim and `ngspice
-vlnggen`), Verilator, Icarus Verilog, xschem, tclsh and the sign-off command
-`signoff`, which judges every figure. Only a run whose last line is
+vlnggen`), Verilator, Icarus Verilog, xschem, Magic, netgen, KLayout, tclsh,
+the SKY130 kit under `$PDK_ROOT` and the sign-off command `signoff`, which
+judges every figure. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands
 in `signoff/pending`.
 
@@ -89,11 +127,13 @@ in `signoff/pending`.
 | `make ramp` | builds the netlists and the encoder library from source and converts a ramp at typical |
 | `make ci` | builds, runs the tests of the measurement scripts, then `signoff run` on each configuration in `signoff/` |
 | `make test` | the tests of the measurement scripts alone |
+| `make layout` | draws the core (`build/layout/biafad_fcore.gds`) and writes the netlists that its layout is matched against |
+| `make layout-png` | rewrites `doc/fcore_layout.png` from the drawn core, outside CI |
 | `make crossed` | the block benches at the crossed corners of `doc/crossed_corners.rst`, outside CI (about 2 CPU hours) |
 
 `.ci/run` installs what it uses and calls `make ci`.
 
-## 4. Files
+## 5. Files
 
 The sources are arranged as the table shows.
 
@@ -102,32 +142,41 @@ The sources are arranged as the table shows.
 | `xschem/` | leaf cells, netlisted by the build |
 | `spice/` | levels above the leaves, one block a file; the clock generator and the encoder's bridges are written by hand, the others by `scripts/gen/spice.tcl` |
 | `rtl/` | encoder |
+| `layout/` | the Magic script that draws the core |
 | `benches/` | ngspice decks and command benches |
-| `scripts/` | netlisting, measurement and report scripts (Tcl); `scripts/gen/` writes every leaf schematic and the netlists above the leaves; `results.tcl` and `runtimes.tcl` write the tables of sections 2 and 5 from a signoff run |
+| `scripts/` | netlisting, measurement and report scripts (Tcl); `scripts/gen/` writes every leaf schematic and the netlists above the leaves; `results.tcl` and `runtimes.tcl` write the tables of sections 2, 3 and 6 from a signoff run; `layout_png.tcl` draws the core's picture |
 | `tests/` | tests of the measurement scripts, `tests/cases/`, and `tests/faults/` with the planted faults |
-| `signoff/` | configuration, locked limits, pending list |
-| `doc/` | design review record, design notes and the crossed-corner runs |
+| `signoff/` | configurations of the converter and of the drawn core, locked limits, pending list |
+| `doc/` | design review record, design notes, the crossed-corner runs and the core's picture |
 
-## 5. Bench CPU time
+## 6. Bench CPU time
 
 The times below are from the same run: for each run folder, the span from
 its first to its last file written, each run being one ngspice thread that
 shared the 8 cores with the run's other benches. They gate nothing. The
-whole `.ci/run` took about 3665 s of wall time on 8 cores, set by the ramp
-benches. The table is written by
-`tclsh scripts/runtimes.tcl` from that run's `spec` folder.
+table is written by `tclsh scripts/runtimes.tcl` from that run's `spec`
+folder.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| clocked | 4 | 8.5 to 9.6 |
-| compspeed | 2 | 10.5 to 11.7 |
+| clocked | 4 | 9.7 to 10.7 |
+| compspeed | 2 | 10.3 to 11.7 |
 | encoder | 1 | 0.1 |
-| fold_dc | 4 | 5.9 to 6.7 |
-| overdrive | 4 | 5.4 to 6.2 |
-| pd | 1 | 4.6 |
-| power | 1 | 5.2 |
-| ramp | 4 | 25.1 to 27.3 |
-| ramp125 | 4 | 23.3 to 25.7 |
-| stress | 1 | 0.5 |
-| wake | 1 | 18.0 |
-| zc | 40 | 2.0 to 2.6 |
+| fold_dc | 4 | 5.5 to 6.9 |
+| overdrive | 4 | 5.7 to 6.6 |
+| pd | 1 | 4.5 |
+| power | 1 | 4.7 |
+| ramp | 4 | 26.4 to 29.3 |
+| ramp125 | 4 | 25.4 to 27.6 |
+| stress | 1 | 0.8 |
+| wake | 1 | 18.6 |
+| zc | 40 | 1.4 to 2.7 |
+
+The rehearsal of `.ci/run` took 3555 s of wall time on 8 cores up to the end
+of the converter's configuration, set by the ramp benches, and stopped
+there on the stale fault patch. The core's configuration was then run on
+its own in the same clone, SIGNOFF PASS in 946 s, so a whole `.ci/run`
+takes about 4500 s. The rewritten patch was checked by hand on a patched
+copy: it applies, the booster netlist loses its three HVT devices, and the
+power-down bench at ff_hot reads PD_FIGURE. No single uninterrupted run of the
+final commit was made.
