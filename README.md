@@ -178,5 +178,5 @@ there on the stale fault patch. The core's configuration was then run on
 its own in the same clone, SIGNOFF PASS in 946 s, so a whole `.ci/run`
 takes about 4500 s. The rewritten patch was checked by hand on a patched
 copy: it applies, the booster netlist loses its three HVT devices, and the
-power-down bench at ff_hot reads PD_FIGURE. No single uninterrupted run of the
-final commit was made.
+power-down bench at ff_hot reads 4.10 uA against 0.256 uA clean. No single
+uninterrupted run of the final commit was made.
