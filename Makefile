@@ -8,9 +8,9 @@ CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists encoder layout layout-png test signoff ramp crossed ci clean
+.PHONY: all netlists encoder layout extract layout-png test signoff ramp crossed ci clean
 
-all: netlists encoder layout
+all: netlists encoder layout extract
 
 # ----------------------------------------------------------------------------
 # Leaf cells
@@ -39,6 +39,16 @@ layout-png: $(LAYOUT)
 # leaves of the drawn core without their wire estimates, for the match
 $(BUILD)/lvs/%.spice: xschem/%.sch scripts/netlist.tcl
 	tclsh scripts/netlist.tcl $< $(BUILD)/lvs lvs
+
+# the converter simulates the extraction with its fingers merged
+EXTRACTED := $(BUILD)/extracted/biafad_fcore.spice
+MERGED    := $(BUILD)/extracted/biafad_fcore_merged.spice
+
+extract: $(MERGED)
+
+$(MERGED): $(LAYOUT) $(LVS_NET) scripts/merge_fingers.tcl spice/biafad_fcore.spice
+	signoff extract signoff/biafad_fcore.toml biafad_fcore
+	tclsh scripts/merge_fingers.tcl $(EXTRACTED) $@
 
 # Magic writes the generated device cells beside the layout, so it runs in
 # its own folder.

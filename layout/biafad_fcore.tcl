@@ -89,7 +89,6 @@ set xb_y      71.2
 set vbn_y     30.2
 set ena_y     7.4
 set load_x    [expr {11 * $pitch}]
-set interp_x  [expr {$load_x + 30}]
 set core_top  292.0
 
 # Ten fingers of 30 by 0.25, ABBA along the drain strips so both devices
@@ -104,11 +103,12 @@ set drains    {A B B A}
 # rows 1 and 2 cross a neighbour on the outer pair of tracks
 proc gate_track {f} { return [expr {$f == 1 || $f == 2 ? 7.0 : 3.0}] }
 
-# interpolator lines: folder outputs, then midpoints, 2.4 apart
-proc folder_line {net} {
-    global interp_x folder_lines
-    return [expr {$interp_x + 2.4 * [lsearch $folder_lines $net]}]
-}
+# Fine taps on the loads' outputs, from the row's base, and the first string
+# column. A B tap sits a step below its A tap so a pair's lines barely couple.
+set tap_top    63.0
+set tap_bottom 37.5
+set tap_step   8.5
+set column_a   [expr {$load_x + 26.5}]
 
 # ----------------------------------------------------------------------------
 # Pair cell
@@ -235,7 +235,7 @@ proc draw_tail {n x0 y0} {
 # ----------------------------------------------------------------------------
 
 proc draw_row {f} {
-    global row pitch pair_y xa_y xb_y vbn_y ena_y load_x interp_x folder_lines core_top
+    global row pitch pair_y xa_y xb_y vbn_y ena_y load_x core_top
     set y0 [expr {$f * $row}]
     set x1 $load_x
 
@@ -267,15 +267,8 @@ proc draw_row {f} {
         via2 [expr {$x0 + 15}] [expr {$y0 + $yb}]
     }
 
-    # load, outputs across to the interpolator's lines
-    set yl [expr {$y0 + $xa_y - 48.0}]
-    place biafad_fcore_load l$f $x1 $yl
-    foreach {net x y} [list A$f 9.5 [expr {$yl - $y0 + 20.0}] B$f 16.5 [expr {$yl - $y0 + 21.5}]] {
-        set line [folder_line $net]
-        via2 [expr {$x1 + $x}] [expr {$y0 + $y}]
-        hwire metal2 [expr {$x1 + $x}] $line [expr {$y0 + $y}] 0.3
-        via2 $line [expr {$y0 + $y}]
-    }
+    # load; the interpolator taps its outputs
+    place biafad_fcore_load l$f $x1 [expr {$y0 + $xa_y - 48.0}]
 
     # left edge: rails to the vertical bias and AVSS lines
     foreach y [list [expr {$y0 + 0.5}] [expr {$y0 + 32.5}]] {
@@ -379,40 +372,97 @@ proc draw_load {} {
 # ----------------------------------------------------------------------------
 # Interpolator
 # ----------------------------------------------------------------------------
-# Eight strings of two resistors, staggered by 0.6 so that every string's
-# lines run on a height of their own. Folder outputs come down eight lines
-# on the left, midpoints leave on eight lines on the right, 2.4 apart so
-# that neighbouring fine signals couple little.
+# Eight strings of two resistors. The string from folder k to k + 1 stands
+# between their loads, A strings in column a and B strings in column b, and
+# the folder lines cross to it on metal4 from their loads' output lines,
+# which carry them most of the way up or down. The ring's last two strings
+# stand halfway up, right of the others, so only A0, B0, A3 and B3 climb or
+# descend, about 80 um each. Ports sit at the interpolator: a midpoint's on
+# its strap, a folder line's where its line across ends. Each string is
+# listed from its lower head.
 
-set strings {A0 MA1 A1  B0 MB1 B1  A1 MA3 A2  B1 MB3 B2  A2 MA5 A3  B2 MB5 B3  A3 MA7 B0  B3 MB7 A0}
-set folder_lines {A0 B0 A1 B1 A2 B2 A3 B3}
+set strings {A0 MA1 A1  B0 MB1 B1  A1 MA3 A2  B1 MB3 B2  A2 MA5 A3  B2 MB5 B3  B0 MA7 A3  A0 MB7 B3}
 
-proc draw_interp {x0 top} {
-    global strings folder_lines
-    foreach net $folder_lines {
-        set line($net) [folder_line $net]
-        vwire metal3 $line($net) 40.0 $top 0.3
+# metal1 to metal4 on a resistor head, metal3 grown to its minimum area
+proc head_stack {x y} {
+    via1 $x $y; via2 $x $y; via3 $x $y
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.32}] [expr {$x + 0.2}] [expr {$y + 0.32}]
+}
+
+# string n with its lower head at y, its midpoint port on the strap
+proc draw_string {n x y} {
+    global strings
+    set yc [expr {$y + 7.65}]
+    device sky130_fd_pr__res_high_po_1p41 ri${n}a $x $yc w 1.41 l 13.3 guard 0
+    device sky130_fd_pr__res_high_po_1p41 ri${n}b $x [expr {$yc + 18}] w 1.41 l 13.3 guard 0
+    rect metal1 [expr {$x - 0.655}] [expr {$yc + 8.6}] [expr {$x + 0.655}] [expr {$yc + 9.4}]
+    label_port [lindex $strings [expr {3 * $n + 1}]] metal1 $x [expr {$yc + 9.0}]
+    head_stack $x $y
+    head_stack $x [expr {$yc + 25.65}]
+}
+
+proc draw_interp {} {
+    global row load_x tap_top tap_bottom tap_step column_a
+    set span [expr {18.0 + 2 * 7.65}]
+
+    # Taps and string columns, A then B. Column b stands as far right of
+    # column a as OUTB does of OUTA, so that a pair's lines are equally long.
+    set shift 7.0
+    foreach p {0 1} {
+        set out($p) [expr {$load_x + 9.5 + $shift * $p}]
+        set x($p)   [expr {$column_a + $shift * $p}]
+        for {set f 0} {$f < 4} {incr f} {
+            set top($f,$p)    [expr {$f * $row + $tap_top - $tap_step * $p}]
+            set bottom($f,$p) [expr {$f * $row + $tap_bottom - $tap_step * $p}]
+        }
     }
-    set n 0
-    foreach {from mid to} $strings {
-        set x [expr {$x0 + 22 + 4.0 * $n}]
-        set y [expr {60 + 0.6 * $n}]
-        device sky130_fd_pr__res_high_po_1p41 ri${n}a $x $y w 1.41 l 13.3 guard 0
-        device sky130_fd_pr__res_high_po_1p41 ri${n}b $x [expr {$y + 18}] w 1.41 l 13.3 guard 0
-        rect metal1 [expr {$x - 0.655}] [expr {$y + 8.6}] [expr {$x + 0.655}] [expr {$y + 9.4}]
+    set ring_x [expr {$x(1) + $tap_step}]
 
-        set yf [expr {$y - 7.65}]
-        via1 $x $yf; hwire metal2 $line($from) $x $yf 0.3; via2 $line($from) $yf
-        set yt [expr {$y + 25.65}]
-        via1 $x $yt; hwire metal2 $line($to) $x $yt 0.3; via2 $line($to) $yt
-        set xm [expr {$x0 + 56 + 2.4 * $n}]
-        set ym [expr {$y + 9.0}]
-        via1 $x $ym; hwire metal2 $x $xm $ym 0.3; via2 $xm $ym
-        vwire metal3 $xm $ym $top 0.3
-        label_port $mid metal3 $xm [expr {$top - 0.3}]
-        incr n
+    # Ring strings: B0 to A3 at ring_x, A0 to B3 a step right and a shift
+    # lower. The offsets even each pair's lengths, the height A0's with A3's.
+    set low(7) [expr {($top(0,0) + $bottom(3,0) - $span - $shift - $tap_step) / 2.0}]
+    set low(6) [expr {$low(7) + $shift}]
+    draw_string 6 $ring_x $low(6)
+    draw_string 7 [expr {$ring_x + $tap_step}] $low(7)
+
+    # band strings, jogs shared between the heads
+    for {set k 0} {$k < 3} {incr k} {
+        foreach p {0 1} {
+            set y0 $top($k,$p)
+            set y1 $bottom([expr {$k + 1}],$p)
+            set jog [expr {($y1 - $y0 - $span) / 2.0}]
+            draw_string [expr {2 * $k + $p}] $x($p) [expr {$y0 + $jog}]
+            vwire metal4 $x($p) $y0 [expr {$y0 + $jog}] 0.3
+            vwire metal4 $x($p) [expr {$y1 - $jog}] $y1 0.3
+        }
     }
-    foreach net $folder_lines { label_port $net metal3 $line($net) [expr {$top - 0.3}] }
+
+    # Lines across from the loads; rows 0 and 3 go on to the ring columns.
+    # The ring lines leave their rows on metal3 for a step and a micron, so
+    # B0 and A3 pass under A0 and B3.
+    set hop [expr {$tap_step + 1.0}]
+    foreach p {0 1} net {A B} {
+        set ring0 [expr {$ring_x + $tap_step * (1 - $p)}]
+        set ring3 [expr {$ring_x + $tap_step * $p}]
+        foreach f {0 1 2 3} end [list $ring0 $x($p) $x($p) $ring3] {
+            set heights {}
+            if {$f < 3} { lappend heights $top($f,$p) }
+            if {$f > 0} { lappend heights $bottom($f,$p) }
+            foreach y $heights {
+                via3 $out($p) $y
+                hwire metal4 $out($p) [expr {$end + 0.15}] $y 0.3
+            }
+            label_port $net$f metal4 $end [lindex $heights 0]
+        }
+        set head0 [expr {$p ? $low(6) : $low(7)}]
+        set head3 [expr {($p ? $low(7) : $low(6)) + $span}]
+        foreach {column y0 y1 y2} [list $ring0 $top(0,$p) [expr {$top(0,$p) + $hop}] $head0 \
+                                        $ring3 $bottom(3,$p) [expr {$bottom(3,$p) - $hop}] $head3] {
+            via3 $column $y0; via3 $column $y1
+            vwire metal3 $column $y0 $y1 0.3
+            vwire metal4 $column $y1 $y2 0.3
+        }
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -431,7 +481,7 @@ set cell_box(biafad_fcore_load) [box values]
 
 load biafad_fcore
 for {set f 0} {$f < 4} {incr f} { draw_row $f }
-draw_interp $interp_x $core_top
+draw_interp
 
 # vertical lines at the edges
 foreach {net x} [list AVSS -1.5 ENA -3.0 VBN -4.5] {
