@@ -65,14 +65,22 @@ $(LAYOUT): layout/biafad_fcore.tcl
 test:
 	tclsh tests/run.tcl
 
-# signoff exits 0 for PASS and OPEN; every open item is in signoff/pending
+# signoff exits 0 for PASS and OPEN; every open item is in signoff/pending.
+# The configurations run side by side, because the converter's benches
+# leave cores idle in their last quarter hour; each log is shown after.
 signoff: all
-	@for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	@mkdir -p $(BUILD)/logs
+	@pids=""; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > $(BUILD)/logs/$$name.log 2>&1 & pids="$$pids $$!:$$config"; \
+	done; \
+	status=0; for entry in $$pids; do \
+	    pid=$${entry%%:*}; config=$${entry#*:}; name=$$(basename $$config .toml); \
+	    wait $$pid || status=1; \
+	    echo "== signoff run $$config"; cat $(BUILD)/logs/$$name.log; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 ramp: all
 	signoff sim signoff/biafad.toml ramp --corner tt

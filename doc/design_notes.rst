@@ -558,49 +558,79 @@ e3cd58d (schematic):
 The folder-and-interpolator core is drawn by ``layout/biafad_fcore.tcl`` in
 Magic, with every device taken from the kit's generators and every wire
 drawn by the script. Each folder is a row of ten pair columns 20 um wide,
-an eleventh column for its offset tail and its load at the row's end. The
-interpolator stands right of the four loads. A pair is one diffusion of ten
-fingers of 30 by 0.25 um, ABBA along its four drain strips, with a dummy
-finger at each end whose gate, drain and source sit on the pair's source,
-and a substrate tap strip on each side. The tails, their resistors and
-their power-down switches form one array under the pairs of each row. Gate
-lines come in on metal4 from the bottom edge for folders 0 and 1 and from
-the top edge for folders 2 and 3, P and N mirrored about the column's
-centre. The core measures 95,713 um², passes DRC and LVS in its own
+an eleventh column for its offset tail and its load at the row's end. A
+pair is one diffusion of ten fingers of 30 by 0.25 um, ABBA along its four
+drain strips, with a dummy finger at each end whose gate, drain and source
+sit on the pair's source, and a substrate tap strip on each side. The
+tails, their resistors and their power-down switches form one array under
+the pairs of each row. Gate lines come in on metal4 from the bottom edge
+for folders 0 and 1 and from the top edge for folders 2 and 3, P and N
+mirrored about the column's centre. Each interpolator string stands between
+the two loads that it joins, so that the folder lines cross on metal4
+instead of climbing the core. The core passes DRC and LVS in its own
 configuration, and the planted fault ``offset_tail_on_xa`` fails that LVS.
 
 The first drawing had 34 fingers of 7.5 um a pair. Its extraction held
 1,600 devices against 248 in the schematic, and the folder DC sweep ran
 seven times slower than on the schematic. With ten fingers of 30 um the
-extraction holds 640 devices and the sweep takes 9.7 minutes against 3.4
-(``fold_dc`` at tt, extracted and schematic). It gives 63 crossings, a worst
-error of 0.080 LSB and a least slope of 6.92 mV per LSB, against 0.081 LSB
-and 6.99 mV per LSB on the schematic, so the drawn core is right at DC.
+extraction holds 640 devices, and the folder DC sweep gives 63 crossings, a
+worst error of 0.080 LSB and a least slope of 6.92 mV per LSB, against
+0.081 LSB and 6.99 mV per LSB on the schematic (``fold_dc`` at tt, extracted
+and schematic), so the drawn core is right at DC.
 
-On the extraction the typical ramp fails. The first full run missed 25
-codes with 10 bad steps (``ramp`` at tt, extracted, the ten-finger drawing
-before attempt 1 below, not committed). A clocked staircase at tt
-(signoff's ramp deck with a staircase input, x = 1 to 8, 12, 32 and 56 to
-63, the fine signals, comparator outputs and pair gates saved) showed
-where. Schematic and extraction hold the same gate
+Every bench of the converter now simulates the extraction. Magic writes a
+device a finger, and ``scripts/merge_fingers.tcl`` joins the fingers that
+share all four nets and their length into one device of nf fingers with
+the summed width, areas and perimeters, which leaves 220 devices. The
+model bins on the finger width and draws mismatch on the whole width, so
+the merged device carries the current of its fingers (1.536 mA for four
+fingers of 30 um and for one device of 120 um in four fingers, at 0.7 V
+gate and 0.6 V drain, tt) and the mismatch of four separate fingers. The
+first 120 ns of the typical ramp took 146 s on the schematic, 207 s on
+Magic's extraction and 164 s merged (three runs at once, one thread each),
+and the whole typical ramp gave the same 21 missing codes and 11 bad steps
+merged and unmerged (``ramp`` at tt, extracted, layout of commit 180880c).
+
+On the first extraction the typical ramp missed 25 codes with 10 bad steps.
+A clocked staircase at tt (signoff's ramp deck with a staircase input,
+x = 1 to 8, 12, 32 and 56 to 63, the fine signals, comparator outputs and
+pair gates saved) showed where. Schematic and extraction hold the same gate
 differences at the sampling instant, but at the strobe the extraction's are
-3.3 to 5 % smaller, from the drawn gate wiring, and the fine signals'
-hold transient (the range-end pairs' sources falling about 0.22 V at the
-tail current) runs about 0.6 ns later. At the strobe the fine signals near
-both range ends are then still 8 to 12 mV from where the schematic has
-them, and x = 1 to 6 all read code 6.
+3.3 to 5 % smaller, from the drawn gate wiring, and the fine signals' hold
+transient (the range-end pairs' sources falling about 0.22 V at the tail
+current) runs about 0.6 ns later. At the strobe the fine signals near both
+range ends are then still 8 to 12 mV from where the schematic has them, and
+x = 1 to 6 all read code 6.
 
-Attempts, each the staircase at tt on the extraction unless a ramp is named:
+Attempts, each judged by the typical ramp on the extraction:
 
 1. Gate straps cut to the fingers they join, A's gates joined 6 um from
    B's, fine-signal lines 2.4 um apart: gate wiring from 24 to 16 fF, P to
    N coupling from 7.2 to 2.6 fF, gate differences 3.3 % low instead of
-   5 %. x = 1 to 6 still read 6.
+   5 % (staircase only). x = 1 to 6 still read 6.
 2. Metal1 only over the middle 6 um of each source and drain strip, which
-   took the pair source's wiring from 50 to 33 fF: x = 1 and 2 read 5.
-3. The layout of attempt 2 in a full ramp (``ramp`` at tt, extracted,
-   commit 180880c): 21 missing codes and 11 bad steps, against 25 and 10
-   before attempt 1.
+   took the pair source's wiring from 50 to 33 fF: 21 missing codes and 11
+   bad steps (commit 180880c).
+3. The fine lines redrawn. Every folder line ran on metal3 from the bottom
+   row to the top edge, 2.4 um from its neighbours, and every midpoint line
+   climbed to the top edge as well. With the strings between the loads
+   they join, each folder line carries 16 to 23 fF instead of 46 to 50, its
+   coupling to its partner falls from 14 to 16 fF to 2 fF, and each
+   midpoint carries 1.5 fF instead of 24 to 28. The typical ramp misses
+   codes 1, 2, 16, 47, 61 and 62 with 4 bad steps (``ramp`` at tt,
+   extracted, commit a491d6f); ss_cold reaches every code with no bad step.
+
+A staircase at tt on the layout of attempt 3 (x = 15.5 to 17.25 and 46.5
+to 48.25 in quarter steps, x = 1 to 3 and 61 to 63 in half steps) shows why
+code 16 is lost. At x = 16 every fine signal swings up to 14 mV positive
+1.5 to 2 ns into the hold and is still falling at the strobe, A0 - B0 by
+2 mV per ns and the others by up to 6.5 mV per ns, where at x = 32 none
+moves by more than 0.5 mV per ns. At the strobe every crossing near x = 16
+therefore lies early, MA7 - MB7 (which ends code 15) by about 1 LSB and
+A0 - B0 (which ends code 16) by about 1.25 LSB, so code 16 is narrower
+than the half LSB between two conversions of the ramp. Code 47 is the same
+event mirrored. The signals did not settle; no threshold moved, since the
+extraction's DC crossings lie within 0.08 LSB.
 
 Two diagnostic variants of the extracted netlist, not kept, bound the
 cause. With the core's wiring capacitance removed the staircase read x = 1
@@ -611,11 +641,11 @@ with loads, interpolator and degeneration scaled to match moved x = 1 to
 code 3 at 1.2 mW more.
 
 The hold phase has no margin left for real wiring: the range-end pairs'
-sources (note 23, review rows R16 and R28) settle too late, and every
-femtofarad the drawing adds delays them further. The core therefore stays
-drawn and checked in its own configuration, while the locked rows still
-run on its schematic with the first cut's wire estimates, which the
-extraction shows to be several times low (gates 4 fF against 15 to 22,
-pair source 5 fF against 33, drain lines 30 fF against 177, fine nodes
-8 fF against 46). The folder's second cut has to leave the hold phase that
-margin before the extraction can replace the schematic.
+sources (note 23, review rows R16 and R28) settle late, and each hold
+starts from the previous sample's cascode state (R37). What the extraction
+still adds is mostly inside the pair and load cells: 9.2 fF from each drain
+line to each pair source along the drain and source strips, about 11 fF on
+each fine node from the load cell, and 15 to 22 fF on each gate. The
+folder's second cut (tails kept on their pairs, the cascode nodes reset in
+tracking, shared drains) has to give the hold that margin; until then
+``function_typical`` and ``every_code`` stay open at tt on the extraction.

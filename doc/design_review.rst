@@ -189,10 +189,10 @@ at every corner. Rows named in lower case are in ``signoff/biafad.toml``;
        sources (design notes, 9), the tails stay saturated down to 0.45 V,
        and VCM is raised to 1.1 V for tail headroom.
      - ``clocked`` prints the latest time at which a source comes within
-       2 mV of its hold level (row ``r16_source``). On the extracted core
-       the same settling runs about 0.6 ns later and the typical ramp
-       misses 21 codes (``ramp`` at tt, extracted, design notes, 25), so
-       the converter's rows still run on the core's schematic.
+       2 mV of its hold level (row ``r16_source``). Every row now runs on
+       the extracted core, where the same settling runs about 0.6 ns
+       later and the typical ramp misses codes 1, 2, 16, 47, 61 and 62
+       (``ramp`` at tt, extracted, design notes, 25).
    * - R17, R20, R25
      - The ladder is an RC line spanning several conversions; the plates
        pull it every cycle, and the ramp starts before it settles.
