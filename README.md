@@ -166,32 +166,35 @@ The sources are arranged as the table shows.
 
 ## 6. Bench CPU time
 
-The times below are from the same run: for each run folder, the span from
-its first to its last file written, each run being one ngspice thread that
-shared the 8 cores with the run's other benches. They gate nothing. The
-table is written by `tclsh scripts/runtimes.tcl` from that run's `spec`
-folder.
+The times below are from the last rehearsal of `.ci/run` (commit f9df4ba on
+a clean clone with an empty HOME): for each run folder of the converter's
+configuration, the span from its first to its last file written, each run
+being one ngspice thread that shared the 8 cores with the run's other
+benches and with the core's configuration. They gate nothing. The table is
+written by `tclsh scripts/runtimes.tcl` from that run's `spec` folder.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| clocked | 4 | 9.7 to 10.7 |
-| compspeed | 2 | 10.3 to 11.7 |
+| clocked | 4 | 10.2 to 12.1 |
+| compspeed | 2 | 12.2 to 13.7 |
 | encoder | 1 | 0.1 |
-| fold_dc | 4 | 5.5 to 6.9 |
-| overdrive | 4 | 5.7 to 6.6 |
-| pd | 1 | 4.5 |
-| power | 1 | 4.7 |
-| ramp | 4 | 26.4 to 29.3 |
-| ramp125 | 4 | 25.4 to 27.6 |
-| stress | 1 | 0.8 |
-| wake | 1 | 18.6 |
-| zc | 40 | 1.4 to 2.7 |
+| fold_dc | 4 | 6.0 to 8.5 |
+| overdrive | 4 | 5.5 to 6.8 |
+| pd | 1 | 4.6 |
+| power | 1 | 5.1 |
+| ramp | 4 | 34.5 to 36.9 |
+| ramp125 | 4 | 32.5 to 35.0 |
+| stress | 1 | 0.4 |
+| wake | 1 | 18.8 |
+| zc | 40 | 1.5 to 3.4 |
 
-The rehearsal of `.ci/run` took 3555 s of wall time on 8 cores up to the end
-of the converter's configuration, set by the ramp benches, and stopped
-there on the stale fault patch. The core's configuration was then run on
-its own in the same clone, SIGNOFF PASS in 946 s, so a whole `.ci/run`
-takes about 4500 s. The rewritten patch was checked by hand on a patched
-copy: it applies, the booster netlist loses its three HVT devices, and the
-power-down bench at ff_hot reads 4.10 uA against 0.256 uA clean. No single
-uninterrupted run of the final commit was made.
+That rehearsal took 4602 s of wall time on 8 cores, ending SIGNOFF OPEN for
+the converter's configuration (spec 4331 s, faults 205 s) and SIGNOFF PASS
+for the core's (20 minutes, side by side with the other); its figures are
+those of sections 2 and 3. The first rehearsal, of commit a491d6f, ran the
+configurations one after the other: the converter's took 76 minutes and
+ended SIGNOFF FAIL, because `r4_coarse` and `r13_hold_cm`, missed on the
+extraction only, were not yet in `signoff/pending` and the row of
+`comp_resolve`, met on the extraction, still was; the core's was then run
+on its own in the same clone (SIGNOFF PASS, 12 minutes). The pending list
+was corrected and the configurations set side by side for the second.
