@@ -9,8 +9,8 @@ folder-and-interpolator core is drawn in Magic, passes DRC and LVS, and
 every bench simulates its extraction (section 3). On the extracted core the
 slow, cold corner reaches every code with no bad step; the typical corner
 misses codes 1, 2, 16, 47, 61 and 62, where the fine signals have not
-settled at the strobe, and the hot corners miss more, mostly at the range
-ends (design notes, 23 and 25). The real-number model and the encoder's
+settled at the strobe, and the hot corners miss more, at both range ends
+and at ff_hot inside the range as well (design notes, 23 and 25). The real-number model and the encoder's
 flow are not built.
 
 ## 1. Block diagram
