@@ -649,3 +649,18 @@ each fine node from the load cell, and 15 to 22 fF on each gate. The
 folder's second cut (tails kept on their pairs, the cascode nodes reset in
 tracking, shared drains) has to give the hold that margin; until then
 ``function_typical`` and ``every_code`` stay open at tt on the extraction.
+
+Three review rows moved when the extraction replaced the schematic
+(``clocked`` and ``compspeed``, whole run of commit a491d6f). ``r4_coarse``
+reads 3.27 LSB at ff_hot against 1.97 on the schematic. The figure scales
+the coarse trip points by the folder pairs' mean alpha, which the drawn
+gate wiring lowers from 0.678 to 0.646 there, while the coarse slices are
+still schematics with their first estimates, so the outer coarse
+boundaries move against the folders. The fix is to give the coarse slices
+the same attenuation, by drawing them or by carrying the folders' gate
+load in their capacitors; it is not made yet. ``r13_hold_cm`` reads 62 mV
+at ss_cold against 25 mV on the schematic; its transient is not traced
+yet. ``comp_resolve`` is met on the extraction at both slow corners
+(1.38 and 1.42 ns, against 10 ns at ss_hot on the schematic); the even
+comparators now decide the right way on a quarter LSB, which no waveform
+has been read for yet.

@@ -265,3 +265,98 @@ at every corner. Rows named in lower case are in ``signoff/biafad.toml``;
        the remaining step is carried in the hold budget (design notes, 12).
      - ``clocked`` prints the hold common mode against the input's
        (``hold_cm_offset_mv``); ``r16_source`` carries the step.
+
+3. Review of the corner repairs, the revised folder plan and a fast input
+==========================================================================
+
+A third reading of the converter, of its revised folder plan and of a fast
+input found the cases below. None is fixed in the converter as now built.
+They belong to the folder's second cut (R27, R28, R32 to R34, R37) and to the
+tracking and power work (R29 to R31, R35, R36, R38). The last column names
+the row that prints the figure today, or says that no run covers it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R27
+     - At ss_hot and 1.62 V the folder stack has no headroom; the weak
+       cascodes leave the fine signals moving by about one LSB per ns at
+       the strobe.
+     - every_code, function_corners, comp_resolve, zc_sigma
+     - Open. Matched sources carrying part of the loads' current, longer
+       saturated cascodes, shared drains.
+     - ``ramp``, ``compspeed``; no headroom row yet.
+   * - R28
+     - Clocked crossings near the range ends are out of order at ss_hot.
+     - every_code, r7_shift, r16_source
+     - Open. Every pair's hold starts from the same state.
+     - ``clocked`` (``r7_shift``, ``r16_source``); ``ramp``.
+   * - R29
+     - The first conversion after a large step is wrong by about 4 LSB at
+       the slow corners.
+     - SNDR near 45 MHz
+     - Open. Plate switches close while the hold switch still joins the
+       top plates (R36).
+     - ``clocked`` (``s1_residual``, 4.45 LSB at ss_cold on the extracted
+       core).
+   * - R30
+     - Power is 6.64 mW at tt; the clock generator draws 1.80 mW.
+     - power
+     - Open. Drivers and boosters sized to their loads, comparator tail
+       precharge lowered.
+     - ``power`` (``power``).
+   * - R31
+     - CI time.
+     - CI
+     - The extracted core is capacitance only and its fingers are merged;
+       the two configurations run side by side.
+     - The wall time of the clean-clone rehearsal in the README (4602 s).
+   * - R32
+     - Current sources of five tail currents a side would sit in triode and
+       shunt the loads.
+     - zc_sigma, every_code
+     - Open. One and a half tail currents a side, matched to 0.3%.
+     - No run yet (no sources are built).
+   * - R33
+     - A tail steered away in tracking leaves its source floating and
+       carries the previous sample into the hold.
+     - r16_source, r7_shift, every_code
+     - Open. Each tail stays on its pair in tracking.
+     - ``clocked`` (``r16_source``); no alternating-step run yet.
+   * - R34
+     - The StrongARM's input channel pulls each fine node down by about
+       0.26 V at the strobe.
+     - comp_resolve
+     - Open. Tail precharge only as high as the inputs need, cancellation
+       sized to the channel charge.
+     - ``compspeed`` (``comp_resolve``); no strobe-dip headroom row yet.
+   * - R35
+     - Without the boosters' and precharge's excess the shares still add
+       to 5.41 mW.
+     - power
+     - Open. Tails kept at 30 uA; clock generator and boosters to about
+       0.6 mW.
+     - ``power`` (``power``).
+   * - R36
+     - The returned top-plate charge leaves 0.19 LSB after a full-scale
+       step.
+     - s1_residual, SNDR near 45 MHz
+     - Open. The hold switch opens 0.5 ns after the plate switches close.
+     - ``clocked`` (``s1_residual``).
+   * - R37
+     - At ss_cold each hold starts from a cascode-node state that differs
+       from sample to sample.
+     - SNDR near 45 MHz, every_code on a moving input
+     - Open. The cascode nodes' difference reset in tracking.
+     - No fast-input run yet.
+   * - R38
+     - Folder and coarse paths sample about 0.15 ns apart at ss_cold.
+     - SNDR near 45 MHz, coarse correction
+     - Open. Equal R × C for every plate switch.
+     - ``clocked`` (``r6_plate``); no skew run yet.
