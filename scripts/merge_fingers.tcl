@@ -51,27 +51,23 @@ proc merge::parse_mos {line} {
     return [list $name $d $g $s $b $model $params]
 }
 
-# one subcircuit's devices, merged, in the order first seen
-proc merge::flush {devicesVar orderVar out} {
-    upvar 1 $devicesVar devices $orderVar order
+# one subcircuit's merged devices, in the order first seen (a dict keeps it)
+proc merge::device_lines {devices} {
+    set lines {}
     set index 0
-    foreach key $order {
+    dict for {key p} $devices {
         lassign $key d g s b model length
-        set p [dict get $devices $key]
-        lappend out [format "XMF%d %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%s nf=%d" \
+        lappend lines [format "XMF%d %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%s nf=%d" \
             $index $d $g $s $b $model [dict get $p ad] [dict get $p pd] [dict get $p as] [dict get $p ps] \
             [dict get $p w] $length [dict get $p nf]]
         incr index
     }
-    set devices {}
-    set order {}
-    return $out
+    return $lines
 }
 
 proc merge::netlist {text} {
     set out {}
     set devices {}
-    set order {}
     set inside 0
     set subckts 0
     set names {}
@@ -85,8 +81,8 @@ proc merge::netlist {text} {
         }
         if {[regexp -nocase {^\.ends} $line]} {
             if {!$inside} { error ".ends without .subckt" }
-            set out [merge::flush devices order $out]
-            lappend out $line
+            lappend out {*}[merge::device_lines $devices] $line
+            set devices {}
             set inside 0
             continue
         }
@@ -105,7 +101,6 @@ proc merge::netlist {text} {
         }
         set key [list $d $g $s $b $model [dict get $params l]]
         if {![dict exists $devices $key]} {
-            lappend order $key
             dict set devices $key [dict create w 0 ad 0 pd 0 as 0 ps 0 nf 0]
         }
         set sum [dict get $devices $key]
