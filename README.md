@@ -3,15 +3,24 @@
 BIAFAD is a 6-bit, 100 MS/s folding and interpolating ADC hard macro in SKY130
 for the analog subsystem of a microcontroller. It converts a 1.2 Vpp
 differential input at a 1.2 V common mode from 1.62 to 1.98 V and -40 to 85 C,
-and has a power-down with a defined wake-up. Every analog block is at
-transistor level and the encoder is SystemVerilog run in ngspice. The
-folder-and-interpolator core is drawn in Magic, passes DRC and LVS, and
-every bench simulates its extraction (section 3). On the extracted core the
-slow, cold corner reaches every code with no bad step; the typical corner
-misses codes 1, 2, 16, 47, 61 and 62, where the fine signals have not
-settled at the strobe, and the hot corners miss more, at both range ends
-and at ff_hot inside the range as well (design notes, 23 and 25). The real-number model and the encoder's
-flow are not built.
+and has a power-down with a defined wake-up. VINP and VINN must each be
+driven from 25 ohm or less. The top plates start every tracking phase from
+the common mode of the previous hold, so the held difference is the input
+times the tracking gain 1 - exp(-Ttrack/τin), where τin is the input time
+constant, and the ladder span carries that gain with τin taken at a 25 ohm
+source. A higher source impedance lowers the gain, and at ss_cold the end
+codes are then lost. The input is sampled at the falling edge of CLK, and
+the folders settle while CLK is low. CLK must therefore have a 50% duty
+cycle, because a shorter low phase loses codes at ss_cold.
+
+Every analog block is at transistor level and the encoder is SystemVerilog
+run in ngspice. The folder-and-interpolator core is drawn in Magic, passes
+DRC and LVS, and every bench simulates its extraction (section 3). On the
+extracted core the slow, cold corner reaches every code with no bad step;
+the typical corner misses codes 1, 2, 16, 47, 61 and 62, where the fine
+signals have not settled at the strobe, and the hot corners miss more, at
+both range ends and at ff_hot inside the range as well (design notes, 23
+and 25). The real-number model and the encoder's flow are not built.
 
 ## 1. Block diagram
 
@@ -36,7 +45,9 @@ block from its schematic, with junction areas and estimated wire loads;
 signoff's status says "on the schematic" because those blocks have no
 layout. The model is not built. Rows that are not met stand in
 `signoff/pending` with their reasons. The table is written by `tclsh
-scripts/results.tcl` from that run's `spec/table.md`.
+scripts/results.tcl` from that run's `spec/table.md`, and the status of
+`sndr_9mhz` and `sndr_45mhz` is then worded by hand from
+`signoff/pending`.
 
 | Row | Figure | Limit | Worst | Unit | Corner | Status |
 |---|---|---|---|---|---|---|
@@ -49,8 +60,8 @@ scripts/results.tcl` from that run's `spec/table.md`.
 | power | Power at 100 MS/s, supply and references (transistors) | at most 5 | 6.6366 | mW | tt | missed on the schematic |
 | pd_current | Analog supply current in power-down (transistors) | at most 2 | 0.25464 | uA | ff_hot | met on the schematic |
 | wake | Enable to the first code within 1 LSB of its settled code (transistors) | at most 200 | 84 | ns | ss_cold | met on the schematic |
-| sndr_9mhz | SNDR near 9 MHz at 100 MS/s (model from slow-corner block runs with fixed-seed mismatch) | at least 34 | - | dB | - | not measured |
-| sndr_45mhz | SNDR near 45 MHz at 100 MS/s (model from slow-corner block runs with fixed-seed mismatch) | at least 34 | - | dB | - | not measured |
+| sndr_9mhz | SNDR near 9 MHz at 100 MS/s (model from slow-corner block runs with fixed-seed mismatch) | at least 34 | - | dB | - | not measured, as the model is not built. Transistor sines near 9 MHz at ss_cold already miss 34 dB, because each conversion carries part of the previous sample (`s1_residual`) |
+| sndr_45mhz | SNDR near 45 MHz at 100 MS/s (model from slow-corner block runs with fixed-seed mismatch) | at least 34 | - | dB | - | not measured, as the model is not built. Transistor sines near 45 MHz at ss_cold already miss 34 dB by far, because each conversion carries part of the previous sample (`s1_residual`) |
 | sndr_45mhz_36 | SNDR near 45 MHz at 100 MS/s (model, stretch) | at least 36 | - | dB | - | not measured (stretch) |
 | model_agreement | Model against transistor code transitions on the ramp (model and transistors) | at most 0.25 | - | LSB | - | not measured |
 | logic_bench | Self-checking encoder bench around the model, every coarse boundary (RTL) | at most 0 | 0 | failures | tt | met |
