@@ -178,7 +178,7 @@ The sources are arranged as the table shows.
 
 ## 6. Bench CPU time
 
-The times below are from the last rehearsal of `.ci/run` (commit f9df4ba on
+The times below are from the last rehearsal of `.ci/run` (commit 3aa982f on
 a clean clone with an empty HOME): for each run folder of the converter's
 configuration, the span from its first to its last file written, each run
 being one ngspice thread that shared the 8 cores with the run's other
@@ -187,26 +187,23 @@ written by `tclsh scripts/runtimes.tcl` from that run's `spec` folder.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| clocked | 4 | 10.2 to 12.1 |
-| compspeed | 2 | 12.2 to 13.7 |
-| encoder | 1 | 0.1 |
-| fold_dc | 4 | 6.0 to 8.5 |
-| overdrive | 4 | 5.5 to 6.8 |
-| pd | 1 | 4.6 |
-| power | 1 | 5.1 |
-| ramp | 4 | 34.5 to 36.9 |
-| ramp125 | 4 | 32.5 to 35.0 |
-| stress | 1 | 0.4 |
-| wake | 1 | 18.8 |
-| zc | 40 | 1.5 to 3.4 |
+| clocked | 4 | 3.2 to 4.0 |
+| compspeed | 2 | 3.9 to 4.4 |
+| encoder | 1 | 0.0 |
+| fold_dc | 4 | 1.4 to 2.0 |
+| overdrive | 4 | 2.2 to 2.4 |
+| pd | 1 | 1.7 |
+| power | 1 | 1.9 |
+| ramp | 4 | 11.2 to 12.2 |
+| ramp125 | 4 | 10.4 to 11.7 |
+| stress | 1 | 0.1 |
+| wake | 1 | 6.8 |
+| zc | 40 | 0.5 to 0.6 |
 
-That rehearsal took 4602 s of wall time on 8 cores, ending SIGNOFF OPEN for
-the converter's configuration (spec 4331 s, faults 205 s) and SIGNOFF PASS
-for the core's (20 minutes, side by side with the other); its figures are
-those of sections 2 and 3. The first rehearsal, of commit a491d6f, ran the
-configurations one after the other: the converter's took 76 minutes and
-ended SIGNOFF FAIL, because `r4_coarse` and `r13_hold_cm`, missed on the
-extraction only, were not yet in `signoff/pending` and the row of
-`comp_resolve`, met on the extraction, still was; the core's was then run
-on its own in the same clone (SIGNOFF PASS, 12 minutes). The pending list
-was corrected and the configurations set side by side for the second.
+That rehearsal took 1414 s of wall time on 8 cores, ending SIGNOFF OPEN for
+the converter's configuration (spec 1316 s, faults 75 s) and SIGNOFF PASS
+for the core's (spec 331 s, DRC, LVS, extraction and faults 58 s, side by
+side with the other). Its figures are those of sections 2 and 3, read from
+that run and the same as in the run of commit a491d6f. The rehearsal of
+commit f9df4ba, with the same circuits and benches, took 4602 s, and each
+of its bench runs took about three times as long.
