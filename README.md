@@ -4,14 +4,12 @@ BIAFAD is a 6-bit, 100 MS/s folding and interpolating ADC hard macro in SKY130
 for the analog subsystem of a microcontroller. It converts a 1.2 Vpp
 differential input at a 1.2 V common mode from 1.62 to 1.98 V and -40 to 85 C,
 and has a power-down with a defined wake-up. VINP and VINN must each be
-driven from 25 ohm or less. The top plates start every tracking phase from
-the common mode of the previous hold, so the held difference is the input
-times the tracking gain 1 - exp(-Ttrack/τin), where τin is the input time
-constant, and the ladder span carries that gain with τin taken at a 25 ohm
-source. A higher source impedance lowers the gain, and at ss_cold the end
-codes are then lost. The input is sampled at the falling edge of CLK, and
-the folders settle while CLK is low. CLK must therefore have a 50% duty
-cycle, because a shorter low phase loses codes at ss_cold.
+driven from 25 ohm or less. The ladder span carries the tracking gain
+1 - exp(-Ttrack/τin) with the input time constant τin at that source, so a
+higher source impedance lowers the gain, and at ss_cold the end codes are
+then lost. The input is sampled at the falling edge of CLK, and the
+folders settle while CLK is low. CLK must therefore have a 50% duty cycle,
+because a shorter low phase loses codes at ss_cold.
 
 Every analog block is at transistor level and the encoder is SystemVerilog
 run in ngspice. The folder-and-interpolator core is drawn in Magic, passes
